@@ -1,0 +1,81 @@
+"""The layout generator (layout/gen.rb) reads its size table or refuses to draw.
+
+A bad table must stop the build with a non-zero exit and no GDS, never draw a cell with
+defaults. Each case is one `klayout -zz -r` run of a few seconds.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+HEADER = "cell,device,model,ng,l_um,wf_um\n"
+GOOD = (HEADER + "mcml_buf_1,tail,sg13_lv_nmos,2,0.50,0.96\n"
+        "mcml_buf_1,pair,sg13_lv_nmos,2,0.13,0.96\n"
+        "mcml_buf_1,load,sg13_lv_pmos,4,0.13,0.58\n")
+
+
+def generate(tmp_path, table, cell="mcml_buf_1", pcells=True):
+    """One generator run. Without `pcells` the kit's PCell library is not loaded, which saves
+    its 4 s start-up where the table must be refused before any device is placed."""
+    sizes = tmp_path / "sizes.csv"
+    sizes.write_text(table)
+    out = tmp_path / f"{cell}.gds"
+    kit = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout" if pcells else str(tmp_path)
+    env = dict(os.environ, KLAYOUT_PATH=kit)
+    r = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/gen.rb"), "-rd", f"cell={cell}",
+                        "-rd", f"out={out}", "-rd", f"sizes={sizes}"],
+                       capture_output=True, text=True, env=env, timeout=120)
+    return r, out
+
+
+def test_good_table_draws(tmp_path):
+    r, out = generate(tmp_path, GOOD)
+    assert r.returncode == 0, r.stderr
+    assert out.is_file()
+    assert "5.28 x 3.78 um" in r.stdout
+
+
+@pytest.mark.parametrize("table, says", [
+    ("cell,device,model,ng,l_um\n", "header is"),
+    (HEADER + "mcml_buf_1,tail,sg13_lv_nmos,2,0.50\n", "5 fields, expected 6"),
+    (HEADER + "mcml_buf_1,tail,sg13_lv_nmos,two,0.50,0.96\n", "invalid value for Integer"),
+    (HEADER + "mcml_buf_1,tail,sg13_lv_nmos,2,0.50,0\n", "sizes must be positive"),
+    (GOOD + "mcml_buf_1,tail,sg13_lv_nmos,2,0.50,0.96\n", "tail given twice"),
+    (GOOD.replace("mcml_buf_1,pair,sg13_lv_nmos,2,0.13,0.96\n", ""), "no pair"),
+    (HEADER, "no sizes for mcml_buf_1"),
+])
+def test_bad_table_draws_nothing(tmp_path, table, says):
+    r, out = generate(tmp_path, table, pcells=False)
+    assert r.returncode != 0
+    assert says in r.stderr + r.stdout
+    assert not out.exists()
+
+
+# The row limits: a finger just past the row's height is refused, one at it is drawn.
+@pytest.mark.parametrize("wf, ok", [("0.96", True), ("0.965", False)])
+def test_nmos_finger_at_and_past_row(tmp_path, wf, ok):
+    table = GOOD.replace("0.50,0.96", f"0.50,{wf}").replace("0.13,0.96", f"0.13,{wf}")
+    r, out = generate(tmp_path, table, pcells=ok)
+    assert (r.returncode == 0) == ok, r.stderr
+    assert out.exists() == ok
+    if not ok:
+        assert "taller than the row" in r.stderr
+
+
+@pytest.mark.parametrize("wf, ok", [("0.58", True), ("0.585", False)])
+def test_pmos_finger_at_and_past_row(tmp_path, wf, ok):
+    r, out = generate(tmp_path, GOOD.replace("0.13,0.58", f"0.13,{wf}"), pcells=ok)
+    assert (r.returncode == 0) == ok, r.stderr
+    if not ok:
+        assert "taller than the row" in r.stderr
+
+
+def test_unknown_cell_draws_nothing(tmp_path):
+    r, out = generate(tmp_path, GOOD.replace("mcml_buf_1", "nokit_cell_1"), cell="nokit_cell_1",
+                      pcells=False)
+    assert r.returncode != 0
+    assert "no generator for nokit_cell_1" in r.stderr
+    assert not out.exists()

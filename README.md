@@ -1,0 +1,106 @@
+# Ensteer
+
+Ensteer is an MCML (MOS current-mode logic) cell kit for IHP SG13G2 at 1.2 V: quiet, fast
+differential logic that shares rows with the kit's `sg13g2_stdcell` cells, for an optical-link
+chip. The circuits follow "Back to the Future: Current-Mode Processor in the Era of Deeply
+Scaled CMOS" (IEEE Transactions on VLSI Systems, 2015), cited below as *the study*; sizes are
+our own, for `sg13_lv_nmos` and `sg13_lv_pmos`, measured after extraction.
+
+Built so far: the one-row template and `mcml_buf_1` (layout, schematic, function model, LEF,
+extracted netlist). Everything else of the plan is listed, with its reason, in
+[`signoff/pending`](signoff/pending).
+
+## The two commands
+
+On a fresh machine of the project's kind (the `chip` image: KLayout, Magic, Netgen, ngspice,
+`signoff` and the IHP kit under `$PDK_ROOT`), from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists (`build/extracted`) |
+| `make test` | `make`, then the unit tests (`pytest`), then the whole `signoff run signoff/ensteer.toml`, printing the pending list first |
+
+`.ci/run` installs what these use (Debian's `make` if missing, `pip install -r requirements.txt`)
+and runs `make test`. Smaller targets: `make gds CELL=mcml_buf_1` redraws one layout and nothing
+downstream; `make views` copies the built LEF into the committed `lef/`.
+
+## Sign-off
+
+The project needs the `signoff` command (on the machine's PATH); it is the project's sign-off
+and the project neither writes nor wraps its checks. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on the
+pending list; no release is cut while `signoff/pending` holds a row. `signoff/ensteer.toml`
+includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (made with the
+rsync command that `signoff help project` gives); `signoff run` compares the two.
+
+Run of 2026-12-19 (`make test`, this commit's tree): SIGNOFF OPEN, with `lock`, `drc`,
+`abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original` and `rebuilt` passing for
+`mcml_buf_1`; `logic`, `liberty`, `arcs` and `routed` open on the pending list.
+
+## Template (requirement 1)
+
+All MCML row cells sit on the kit's own site, so they abut `sg13g2_stdcell` cells and each other
+in R0 and MY. Drawn by `layout/template.rb`; values in um. Where a value differs from the plan's
+start (Ensteer architecture, section 3), the last column says why and names the run.
+
+| item | value | why, and the run that showed it |
+|---|---|---|
+| site | `CoreSite`, 0.48 x 3.78; widths are whole sites, split evenly about the cell's axis | the kit's site; even split so that pin tracks mirror onto pin tracks |
+| height | 3.78, one row | |
+| VSS, VDD | Metal1, 0.44 wide, centred on y = 0 and y = 3.78, full width | as the kit's cells |
+| VBN track | Metal2, y 0.41 to 0.61 (centre 0.51), 0.20 wide, full width | plan start 0.84. VBN lands on the tail-gate contacts under the NMOS row; the row starts at 0.78 because the Metal1 strap that joins the tail drains must keep 0.22 (M1.e, rail wider than 0.3 over more than 1 um) from VSS: first drawing of 2026-12-19, `signoff run --only drc`, M1.e at (2.68, 0.31) |
+| VBP track | Metal2, y 2.38 to 2.58 (centre 2.48), 0.20 wide, full width | plan start 2.94. VBP lands on the load-gate contacts under the PMOS row, whose top is held at 3.30 by pSD.i (0.30 pSD over a PFET gate, pSD ending 0.03 below the ntap): same run, pSD.i at (1.365, 3.49) |
+| track pitch | 1.97 between the bias tracks; neither is on the 0.42 Metal2 y-grid of the flow's tracks | the routed block (plan step 4) proves pin access |
+| signal pins | Metal2, vertical, 0.20 wide, y 0.82 to 2.17, on x = 0.24 + 0.48 k | 0.21 (M2.b) from each bias track |
+| pin pairs | each pair mirror-symmetric about the cell's axis: `mcml_buf_1` has Y_N / Y at axis -/+ 0.48 and A / A_N at axis -/+ 0.96 | plan: a pair on neighbouring tracks. The input contact sits over the shared tail/pair diffusion beside the pair's outer gate; on neighbouring tracks it would need a gate bar over the tail finger, which has no room for Gat.b (0.18) against that finger's 0.18 end cap in this row |
+| device rows | NMOS Activ from y 0.78, fingers up to 0.96; PMOS Activ down from y 3.30, fingers up to 0.58 | set by the tracks, contacts and pSD.i above |
+| NWell | y 2.24 to 4.17, 0.24 past each side | kit 1.75. The NMOS row top (up to 1.74) needs 0.31 (NW.d), the PMOS row bottom (from 2.72) 0.31 (NW.c) |
+| NMOS keep-out | NMOS Activ stays 0.55 from the cell's sides | a kit neighbour's NWell reaches 0.24 into our cell from y = 1.75; 0.24 + 0.31 (NW.d) |
+| pSD | y 2.24 to 3.60, 0.065 past each side; and -0.18 to 0.18 over the VSS tap | as the kit's cells: continuous across abutment, 0.03 below the ntap |
+| taps | every cell taps itself: ptap under VSS, ntap under VDD, drawn as the kit's cells draw them (full-width Activ 0.30 high, 0.16 contacts at x = 0.16 + 0.48 k) | the ptap1 / ntap1 PCells centre their contacts, so the end margin varies with width: two abutting 3.36-wide cells put contacts 0.14 apart, 2 x Cnt.b in the kit's `run_drc.py` (probe `layout/probes/pcell_taps.rb`, run of 2026-12-19; clean at 1.92) |
+| transistors | the kit's SG13_dev `nmos` / `pmos` PCells (numeric parameters in metres), neighbours sharing one diffusion, flattened into one cell; sizes from `layout/sizes.csv` | |
+| boundary | prBoundary (189/4) at (0, 0, W, 3.78) | |
+| labels | every port on its metal's pin purpose (8/2, 10/2) with a label on 8/25, 10/25, in the top cell | |
+| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters and each cluster's VBN and VBP are joined to the block's bias nets by routing (later by `mcml_biastap_1` at the cluster's ends) | plan section 3; not exercised until the routed block |
+
+## Cells
+
+| cell | function | size (um) | area (um2) | kit comparison | state |
+|---|---|---|---|---|---|
+| `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 5.28 x 3.78 | 19.958 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF) | layout, LEF and drawn checks pass; bias, spec rows, Liberty pending |
+
+`mcml_buf_1` sizes (`layout/sizes.csv`): tail 2 x 0.96 / 0.50 um (two halves), pair 2 x 0.96 /
+0.13 um each side, loads 4 x 0.58 / 0.13 um each side. These are starting sizes for the swing
+study of plan step 2, which resizes through the table.
+
+## CI time
+
+Minutes measured under `taskset -c 0,1` on this machine, 2026-12-19 (a step not built yet has
+no figure).
+
+| step | minutes |
+|---|---|
+| install (`pip install -r requirements.txt`; Debian `make` already present) | 0.07 |
+| layouts (`make gds`) | 0.10 |
+| LEF (`make lef`) | 0.01 |
+| extraction (`signoff extract`, all cells) | 0.13 |
+| unit tests (`pytest`) | 0.02 |
+| `signoff run` (no faults yet) | 0.60 |
+| characterisation | not built |
+| routed block | not built |
+| datasheet benches | not built |
+| own DRC decks | not built |
+| whole `.ci/run` | 1.0 |
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips), `mcml_buf.rb`, `gen.rb` (entry), `sizes.csv`, `probes/` |
+| `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
+| `ensteer/` | Python drivers: `lef.py` |
+| `benches/review/` | the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
+| `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
+| `lef/` | committed LEF, generated by `ensteer/lef.py` (`make views`), held to the built one by `[[rebuilt]]` |
+| `docs/` | [review table](docs/review.md) of the design review's findings |
+| `tests/` | pytest; `tests/cases/` for inputs the tests build |
