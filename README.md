@@ -84,13 +84,13 @@ no figure).
 | layouts (`make gds`) | 0.10 |
 | LEF (`make lef`) | 0.01 |
 | extraction (`signoff extract`, all cells) | 0.13 |
-| unit tests (`pytest`) | 0.02 |
-| `signoff run` (no faults yet) | 0.60 |
+| unit tests (`pytest`; 13 generator runs of KLayout) | 0.84 |
+| `signoff run` (no faults yet) | 0.67 |
 | characterisation | not built |
 | routed block | not built |
 | datasheet benches | not built |
 | own DRC decks | not built |
-| whole `.ci/run` | 1.0 |
+| whole `.ci/run` on a clean clone | 1.65 |
 
 ## Layout of the repository
 
