@@ -34,6 +34,9 @@ buf_x_at_1v2 (A = 1.2 V)  1.200 V
 
 **Verdict: holds.** The kit buffer gives a full 1 for both MCML levels.
 
+**Status: not built yet.** The routed block is plan step 4; the case stands on the pending list
+as ``plan:review:mcml_nets_buffered``.
+
 **Rule for the routed block.** Every net on an MCML-level pin is dont_touch and is excluded
 from clock-tree synthesis and from buffering; the routed block's own database check fails
 when such a net reaches a pin that is not an MCML pin.
@@ -59,6 +62,9 @@ ss      300.0 mV     105.1 mV     35.0 %
 **Verdict: holds,** and the loss is larger than half: the PMOS load is in triode, and its
 resistance at the small drop it sees once terminated is below its resistance at 300 mV, so the
 swing falls to about 36 % of the open value at both corners.
+
+**Status: not built yet.** The terminations are plan step 8; the case stands on the pending
+list as ``plan:review:termination_halves_swing``.
 
 **Rule for terminations.** Terminated on-chip lines get a driver variant without PMOS loads,
 the termination being the load; a binding swing row covers driver plus termination at both
@@ -100,6 +106,13 @@ are not written yet and no deck was run there.
 **Rule for the specification benches.** The levels, swing, gain and swing-ratio benches drive
 their inputs at the weakest 0 and 1 that the output limits accept, not at VDD and
 VDD - 300 mV.
+
+**Status: fixed for mcml_buf_1.** ``benches/levels.spice`` states the weakest levels (0 at most
+VDD - 0.30 V, 1 at least VDD - 0.03 V, chosen in "Swing study (plan step 2)", section 6); the
+cell's ``levels`` in ``signoff/ensteer.toml`` and the ``dc``, ``gain`` and ``swing_ratio`` benches
+drive their inputs at exactly these. The two-level claim stays open with the AND2 (plan step 5):
+the swing study's unshifted AND2 schematic does not close these levels, which is on the pending
+list under ``plan:cell:mcml_and2_1``.
 
 The tail carries 82.67 uA at ss against the 100 uA mirror reference (tail_full above); that
 gap belongs to the bias generator, which is not built.

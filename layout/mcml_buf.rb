@@ -29,7 +29,7 @@ module Ensteer
       pair = sizes.fetch("pair") { raise "sizes: no pair" }
       load = sizes.fetch("load") { raise "sizes: no load" }
       raise "tail must be two halves of one finger (ng = 2)" unless tail[1] == 2
-      raise "pair devices have two fingers each in this generator" unless pair[1] == 2
+      raise "pair ng must be even (sources outside, drains inside)" unless pair[1].even?
       raise "load ng must be even" unless load[1].even?
       raise "tail and pair share one strip, so one finger width" unless tail[3] == pair[3]
       hn = pair[3]
@@ -39,8 +39,8 @@ module Ensteer
 
       nstrip = [
         D::Dev.new("tail_l", tail[0], 1, tail[2], hn),
-        D::Dev.new("pair_a", pair[0], 2, pair[2], hn),
-        D::Dev.new("pair_an", pair[0], 2, pair[2], hn),
+        D::Dev.new("pair_a", pair[0], pair[1], pair[2], hn),
+        D::Dev.new("pair_an", pair[0], pair[1], pair[2], hn),
         D::Dev.new("tail_r", tail[0], 1, tail[2], hn)
       ]
       pstrip = [
@@ -49,10 +49,10 @@ module Ensteer
       ]
       nhalf = D.strip_width(nstrip) / 2 + T::NACTIV_SIDE_KEEPOUT
       phalf = D.strip_width(pstrip) / 2
-      # The VBP contacts sit just past the PMOS strip's ends; their poly stays 90 nm inside
-      # the cell so that two abutting cells keep Gat.b (180 nm) between their pads.
-      xpad_rel = phalf + 210
-      w = T.width_for_half([nhalf, xpad_rel + 240].max)
+      # The VBP contacts sit at the cell's ends, past both strips and the input pads; their
+      # poly stays 90 nm inside the cell so that two abutting cells keep Gat.b (180 nm).
+      w = T.width_for_half([nhalf, phalf + 450].max)
+      xpad_rel = w / 2 - 240
       xc = w / 2
       D.strip(nstrip, xc)
       D.strip(pstrip, xc)
@@ -72,23 +72,24 @@ module Ensteer
       [[tl, tl.diff_x(0)], [tr, tr.diff_x(1)]].each do |d, xs|
         T.box(top, ly, :metal1, xs - 80, 0, xs + 80, yn0)
         g0, g1 = d.gate(0)
-        gx = (g0 + g1) / 2
+        gx = T.snap((g0 + g1) / 2.0, xc)
         T.box(top, ly, :gatpoly, g0, VBN_POLY_Y0, g1, yn0)
         T.box(top, ly, :cont, gx - 80, VBN_CONT_Y[0], gx + 80, VBN_CONT_Y[1])
         T.box(top, ly, :metal1, gx - 145, VBN_PAD_Y[0], gx + 145, VBN_PAD_Y[1])
         T.via1(top, ly, gx, (T::VBN_Y[0] + T::VBN_Y[1]) / 2)
       end
 
-      # t: the tail drains and the pair sources, joined under the row.
-      tcols = [tl.diff_x(1), pa.diff_x(2), tr.diff_x(0)]
+      # t: the tail drains and the pair sources (even columns), joined under the row.
+      tcols = ([tl.diff_x(1), tr.diff_x(0)] +
+               [pa, pb].flat_map { |d| (0..d.ng).select(&:even?).map { |k| d.diff_x(k) } }).uniq
       tcols.each { |x| T.box(top, ly, :metal1, x - 80, TSTRAP_Y[0], x + 80, yn0) }
       T.box(top, ly, :metal1, tcols.min - 80, TSTRAP_Y[0], tcols.max + 80, TSTRAP_Y[1])
 
       # Inputs: each pair device's two gates join on a bar above the row; the contact sits
       # over the shared t diffusion beside the outer gate, clear of the tail's gate (Gat.b).
       [[pa, "A", -1], [pb, "A_N", 1]].each do |d, name, side|
-        gates = [d.gate(0), d.gate(1)]
-        outer = side < 0 ? gates[0] : gates[1]
+        gates = (0...d.ng).map { |k| d.gate(k) }
+        outer = side < 0 ? gates.first : gates.last
         cx = side < 0 ? outer[0] - 20 : outer[1] + 20
         gates.each { |g0, g1| T.box(top, ly, :gatpoly, g0, yn1, g1, ABAR_Y[0]) }
         bx0 = [gates.flatten.min, cx - 150].min
@@ -101,17 +102,19 @@ module Ensteer
         T.signal_pin(top, ly, name, px)
       end
 
-      # Outputs: the pair drain climbs straight to the loads' drain strap.
+      # Outputs: each pair drain column climbs straight to the loads' drain strap.
       strap_y = [yp0 - 340, yp0 - 180]
       [[pa, ll, "Y_N", -1], [pb, lr, "Y", 1]].each do |nd, pd, name, side|
-        xn = nd.diff_x(1)
-        T.box(top, ly, :metal1, xn - 80, yn1, xn + 80, strap_y[1])
+        xns = (0..nd.ng).select(&:odd?).map { |k| nd.diff_x(k) }
+        xns.each { |x| T.box(top, ly, :metal1, x - 80, yn1, x + 80, strap_y[1]) }
         drains = (0..pd.ng).select(&:odd?).map { |k| pd.diff_x(k) }
-        cols = drains + [xn]
+        cols = drains + xns
         drains.each { |x| T.box(top, ly, :metal1, x - 80, strap_y[0], x + 80, yp0) }
         T.box(top, ly, :metal1, cols.min - 80, strap_y[0], cols.max + 80, strap_y[1])
+        xn = xns.min_by { |x| (x - xc).abs }
         px = nearest_track(xn, xc, side)
-        T.box(top, ly, :metal1, px - 105, PIN_VIA_Y - 145, px + 105, PIN_VIA_Y + 145)
+        T.box(top, ly, :metal1, [px - 105, xn - 80].min, PIN_VIA_Y - 145,
+              [px + 105, xn + 80].max, PIN_VIA_Y + 145)
         T.via1(top, ly, px, PIN_VIA_Y)
         T.signal_pin(top, ly, name, px)
       end

@@ -53,6 +53,15 @@ module Ensteer
     # kit's own standard cells do not carry either (TEXT, HeatTrans, Substrate).
     PCELL_DROP = [[8, 2], [5, 2], [1, 2], [31, 2], [63, 0], [51, 0], [40, 0]]
 
+    GRID = 5
+
+    # A coordinate on the kit's 5 nm grid, rounded away from the axis xc so that mirrored
+    # shapes stay mirrored (a gate of odd length in 5 nm units has its centre between grid points).
+    def self.snap(x, xc)
+      rel = (x - xc) / GRID.to_f
+      xc + (rel.abs.round * (rel <=> 0)) * GRID
+    end
+
     def self.layer(ly, key)
       ln, dt = LAYERS.fetch(key)
       ly.layer(ln, dt)

@@ -1,0 +1,108 @@
+"""Run one ngspice deck in batch mode and read the figures it prints as `name = number`.
+
+ngspice finds the kit's compiled models (PSP) only through a .spiceinit in its working folder,
+so every run folder gets a copy of the kit's, and PDK names the kit it points at.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+# Lines of ngspice's own that mean the run is void, whatever it printed afterwards.
+VOID = re.compile(r"^(Error|ERROR|.*fatal error|.*doAnalyses: |.*Timestep too small|"
+                  r".*simulation\(s\) aborted|.*no such vector)", re.I)
+
+
+class SpiceError(Exception):
+    """The run failed, or its output cannot be read."""
+
+
+def kit_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SpiceError(f"no {KIT} kit under PDK_ROOT ({root!r})")
+    return Path(root, KIT)
+
+
+def run(deck_text, workdir, name="deck.sp", runs=1):
+    """Write the deck into workdir, run it, and return ngspice's output."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    deck = workdir / name
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        r = subprocess.run(["ngspice", "-b", name], cwd=workdir, env=env, capture_output=True,
+                           text=True, timeout=600 * runs)
+    except FileNotFoundError as e:
+        raise SpiceError("ngspice is not on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise SpiceError(f"ngspice did not finish {name} within its limit") from e
+    out = r.stdout + r.stderr
+    (workdir / (Path(name).stem + ".out")).write_text(out)
+    if r.returncode != 0:
+        raise SpiceError(f"ngspice exit {r.returncode} on {deck}:\n{_tail(out)}")
+    bad = [ln for ln in out.splitlines() if VOID.match(ln.strip())]
+    if bad:
+        raise SpiceError(f"ngspice reported on {deck}: {bad[0]}")
+    return out
+
+
+def figures(out, names):
+    """{name: [values]} for each expected name, in print order. A figure line that does not
+    read as a finite number, or a name printed nowhere, is an error."""
+    got = {n: [] for n in names}
+    for ln in out.splitlines():
+        m = FIGURE.match(ln.strip())
+        if not m or m.group(1) not in got:
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise SpiceError(f"figure {m.group(1)} is not a number: {m.group(2)!r}") from None
+        if not math.isfinite(v):
+            raise SpiceError(f"figure {m.group(1)} is not finite: {m.group(2)!r}")
+        got[m.group(1)].append(v)
+    missing = [n for n, v in got.items() if not v]
+    if missing:
+        raise SpiceError(f"figures never printed: {', '.join(missing)}")
+    return got
+
+
+def _tail(text, n=15):
+    return "\n".join(text.splitlines()[-n:])
+
+
+def corners(limits="signoff/ensteer.limits.toml"):
+    """{name: {'process', 'vdd', 'temp'}} of the specification's corners."""
+    import tomllib
+    with open(Path(limits), "rb") as f:
+        data = tomllib.load(f)
+    return {c["name"]: {"process": c["process"], "vdd": c["vdd"], "temp": c["temp"]}
+            for c in data["corner"]}
+
+
+def header(corner):
+    """What signoff puts before a bench: the kit's MOS corner, temperature and vdd."""
+    return (f".lib cornerMOSlv.lib mos_{corner['process']}\n.temp {corner['temp']}\n"
+            f".param vdd={corner['vdd']}\n")
+
+
+def bench_deck(bench, corner, includes, edit=None):
+    """A bench deck made runnable outside signoff: its title, the corner's header, the given
+    netlists and includes, then the deck's own lines. `edit` (old, new) replaces one line."""
+    lines = Path(bench).read_text().splitlines()
+    body = lines[1:]
+    if edit:
+        old, new = edit
+        if old not in body:
+            raise SpiceError(f"{bench} has no line {old!r}")
+        body = [new if ln == old else ln for ln in body]
+    inc = [f".include {Path(p).resolve()}" for p in includes]
+    return "\n".join([lines[0], header(corner).rstrip()] + inc + body) + "\n"

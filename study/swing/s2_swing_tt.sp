@@ -1,0 +1,9 @@
+* Study 2, swing, at tt, 1.2 V, 25 C. The bench is s2_swing.inc.
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
+.control
+set corner=tt
+.endc
+.include s2_swing.inc
+.end

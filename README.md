@@ -6,8 +6,9 @@ chip. The circuits follow "Back to the Future: Current-Mode Processor in the Era
 Scaled CMOS" (IEEE Transactions on VLSI Systems, 2015), cited below as *the study*; sizes are
 our own, for `sg13_lv_nmos` and `sg13_lv_pmos`, measured after extraction.
 
-Built so far: the one-row template and `mcml_buf_1` (layout, schematic, function model, LEF,
-extracted netlist). Everything else of the plan is listed, with its reason, in
+Built so far: the one-row template; `mcml_buf_1` (layout, schematic, function model, LEF,
+extracted netlist); the reference-bias fixture; the specification's rows with their benches;
+the buffer's two planted faults. Everything else of the plan is listed, with its reason, in
 [`signoff/pending`](signoff/pending).
 
 ## The two commands
@@ -34,8 +35,43 @@ includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (m
 rsync command that `signoff help project` gives); `signoff run` compares the two.
 
 Run of 2026-12-19 (`make test`, this commit's tree): SIGNOFF OPEN, with `lock`, `drc`,
-`abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original` and `rebuilt` passing for
-`mcml_buf_1`; `logic`, `liberty`, `arcs` and `routed` open on the pending list.
+`abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `spec`
+and `faults` passing for `mcml_buf_1` at both corners; `liberty`, `arcs` and `routed` open on
+the pending list.
+
+## Specification (requirement 2)
+
+Every MCML pin has the same levels: 1 near VDD, 0 near VDD - Vswing. The library's swing is
+**Vswing = 0.35 V at a 100 uA reference** (`_1`), set by V = I x R in the swing study
+([docs/swing-study.md](docs/swing-study.md)): at 0.30 V the two-level AND2 steers only 0.938 of
+its tail at ss. The rows below are binding at both corners on the extracted netlist
+(`signoff/ensteer.toml`); inputs are driven at the weakest levels, the ones an output may give
+(second review, case 3), never at VDD and VDD - Vswing.
+
+| row | limit | why | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|---|
+| levels (`logic`) | output 0 at most VDD - 0.30 V, 1 at least VDD - 0.03 V; inputs driven at exactly these | the weakest pair at which the buffer's own output still meets them at both corners, so a chain regenerates (swing study, section 6: 15 mV margin at tt) | pass | pass |
+| swing | 0.27 to 0.385 V, each output's 1 level minus its 0 level | the low end is the gap the levels guarantee; the high end is 1.1 x Vswing | 0.313 V | 0.334 V |
+| gain | at least 1.1 V/V, small-signal differential, at the switching point | regeneration needs a gain above 1 there (the study, Section IV-A); 10 % margin. The plan's start of 2 is not reached by any size the study tried; the stretch row `gain_start` prints it every run, and the pending list holds it | 1.25 | 1.23 |
+| swing_ratio | at least 0.95, ON-branch current over tail current | effective current steering (the study, Section IV-A); the plan's start, now held at the weakest levels | 0.982 | 0.968 |
+| vbp | 0.15 to 0.85 V | 0.05 V inside the fixture amplifier's 0.1 to 0.9 V, the range a drawn amplifier can reach (DR-2) | 0.407 V | 0.269 V |
+| tail_match | 0.95 to 1.05 of the replica's tail current | one VBN serves one-level and two-level cells (DR-5); the buffer's tail is 0.53 um long to match the two-level replica | 0.986 | 1.022 |
+
+Figures: `signoff run` of 2026-12-19 (`build/signoff/ensteer/spec/values.csv`, the worse of the
+two input states at each corner). The bias comes from the reference-bias fixture
+`benches/refbias.spice` (`mcml_refbias`): an ideal 100 uA reference into a diode copy of the
+tail gives VBN; a two-level replica (load, upper and lower switch on, tail) whose output an
+ideal amplifier (gain 200, bounded to 0.1 to 0.9 V by a tanh, one 10 kOhm / 1 pF pole) holds at
+VDD - 0.35 V gives VBP. It runs from its own supply node, a copy of VDD, so that the cell's
+supply carries only the cell (DR-6). Its ideal elements are stated here and in every datasheet
+that uses it.
+
+Planted faults (`[[fault]]`, each built with `make gds CELL=mcml_buf_1`):
+
+| fault | patch | caught by | run of 2026-12-19 |
+|---|---|---|---|
+| load gate tied to VSS, not VBP (generator and schematic) | `tests/faults/load_gate_vss.patch` | `spec:swing` | swing 0.076 V (tt) against at least 0.26 |
+| cut tail-bias tap (generator) | `tests/faults/cut_tail_bias_tap.patch` | `lvs:mcml_buf_1` | the tail gates lose VBN |
 
 ## Template (requirement 1)
 
@@ -67,11 +103,12 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 
 | cell | function | size (um) | area (um2) | kit comparison | state |
 |---|---|---|---|---|---|
-| `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 5.28 x 3.78 | 19.958 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF) | layout, LEF and drawn checks pass; bias, spec rows, Liberty pending |
+| `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 7.68 x 3.78 | 29.03 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF) | drawn checks, logic and spec rows pass at both corners; Liberty pending |
 
-`mcml_buf_1` sizes (`layout/sizes.csv`): tail 2 x 0.96 / 0.50 um (two halves), pair 2 x 0.96 /
-0.13 um each side, loads 4 x 0.58 / 0.13 um each side. These are starting sizes for the swing
-study of plan step 2, which resizes through the table.
+`mcml_buf_1` sizes (`layout/sizes.csv`, from the swing study): tail 2 x 0.96 / 0.53 um (two
+halves), pair 4 x 0.96 / 0.13 um each side, loads 4 x 0.58 / 0.13 um each side. The first
+drawing (pair 2 x 0.96 um, 5.28 um wide) steered only 0.946 of the tail at ss; the study's
+width sweep moved the pair to 3.84 um.
 
 ## CI time
 
@@ -98,9 +135,10 @@ no figure).
 |---|---|
 | `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips), `mcml_buf.rb`, `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers: `lef.py` |
-| `benches/review/` | the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
+| `ensteer/` | Python drivers: `lef.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench) |
+| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp` and `gain.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
+| `study/swing/` | the swing study's decks ([docs/swing-study.md](docs/swing-study.md)) |
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
 | `lef/` | committed LEF, generated by `ensteer/lef.py` (`make views`), held to the built one by `[[rebuilt]]` |
 | `docs/` | [review table](docs/review.md) of the design review's findings |
-| `tests/` | pytest; `tests/cases/` for inputs the tests build |
+| `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/faults/` for planted-fault patches |
