@@ -118,16 +118,19 @@ no figure).
 | step | minutes |
 |---|---|
 | install (`pip install -r requirements.txt`; Debian `make` already present) | 0.07 |
-| layouts (`make gds`) | 0.10 |
+| layouts (`make gds`) | 0.07 |
 | LEF (`make lef`) | 0.01 |
-| extraction (`signoff extract`, all cells) | 0.13 |
-| unit tests (`pytest`; 13 generator runs of KLayout) | 0.84 |
-| `signoff run` (no faults yet) | 0.67 |
+| extraction (`signoff extract`, all cells) | 0.09 |
+| unit tests (`pytest`, 63 tests: 13 KLayout and about 20 ngspice runs) | 0.81 |
+| `signoff run`, with the spec benches and 2 planted faults | 0.58 |
 | characterisation | not built |
 | routed block | not built |
 | datasheet benches | not built |
 | own DRC decks | not built |
-| whole `.ci/run` on a clean clone | 1.65 |
+| whole `.ci/run` on a clean clone | 1.87 |
+
+Not in CI: the swing study (`study/swing/run.sh`, 0.59 min) and the review probes
+(`benches/review/run.sh`), both reported in their documents.
 
 ## Layout of the repository
 
