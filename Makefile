@@ -9,16 +9,21 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/ensteer.toml
 CELLS := mcml_buf_1
+# Kit cells that the datasheets compare against, extracted by the same one call.
+KIT_CELLS := sg13g2_buf_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+# The Verilog specify delays are read from this corner's Liberty.
+TIMING_CORNER := typ_1p20V_25C
 CELL ?= $(CELLS)
 JOBS ?= $(shell nproc)
 
 # The kit's KLayout folder holds the SG13_dev PCell library that the generators place.
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds lef extract views test unit signoff pending clean
+.PHONY: all gds lef extract char lib verilog datasheet views test unit signoff clean
 .SECONDEXPANSION:
 
-all: gds lef extract
+all: gds lef extract char lib verilog
 
 # Always redrawn: a generator reads template.rb, devices.rb and sizes.csv, and a planted
 # fault's patch must reach the GDS even when a copied build folder looks newer.
@@ -40,14 +45,38 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v ensteer/lef.py
 # One extraction for all cells, into its own log folder: `signoff extract` empties its
 # --out folder, and its default is where `signoff run` keeps the report (design review DR-8).
 extract: gds
-	$(SIGNOFF) extract $(CONFIG) -j $(JOBS) --out build/extract --to build/extracted
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS) -j $(JOBS) --out build/extract --to build/extracted
 
-# Refresh the committed views from the built ones; [[rebuilt]] holds them equal.
-views: lef
-	@mkdir -p lef
+# Characterisation on the extracted netlists, at both corners: one ngspice run a worker,
+# workers = cores (ensteer/characterise.py prints its run count).
+char: extract
+	@for k in $(CORNERS); do \
+	  $(PYTHON) -m ensteer.characterise $(CELLS:%=--cell %) --corner $$k --out build/char --jobs $(JOBS) || exit 1; \
+	done
+
+lib: char lef
+	@for k in $(CORNERS); do \
+	  $(PYTHON) -m ensteer.liberty --corner $$k --cells $(CELLS) --out build/lib || exit 1; \
+	done
+
+verilog: lib
+	@for c in $(CELLS); do \
+	  $(PYTHON) -m ensteer.verilog --cell $$c --lib build/lib/ensteer_mcml_$(TIMING_CORNER).lib --out build/verilog || exit 1; \
+	done
+
+# Datasheets come after the sign-off, from its report, so each figure can name that run.
+datasheet: signoff
+	$(PYTHON) -m ensteer.datasheet $(CELLS:%=--cell %) --out build/datasheets
+
+# Refresh the committed views from the built ones; [[rebuilt]] holds the first three equal.
+views: lef lib verilog
+	@mkdir -p lef lib verilog docs/datasheets
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	if ls build/datasheets/*.md >/dev/null 2>&1; then cp build/datasheets/*.md docs/datasheets/; fi
 
-test: all unit signoff
+test: all unit signoff datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,6 @@ so every run folder gets a copy of the kit's, and PDK names the kit it points at
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -33,7 +32,9 @@ def run(deck_text, workdir, name="deck.sp", runs=1):
     """Write the deck into workdir, run it, and return ngspice's output."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    # This ngspice is built with OpenMP and ignores OMP_NUM_THREADS: one thread a run is set here.
+    init = (kit_dir() / "libs.tech/ngspice/.spiceinit").read_text()
+    (workdir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     deck = workdir / name
     deck.write_text(deck_text)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")

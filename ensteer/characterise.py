@@ -1,0 +1,255 @@
+"""Characterise MCML cells with ngspice on the netlist from `signoff extract`.
+
+Each cell sits on the reference-bias fixture (benches/refbias.spice), fed from its own copy of
+VDD so that the cell's supply carries only the cell. Inputs switch as a complementary pair
+between the weakest levels (benches/levels.spice) on a straight ramp whose 20-80 % time is the
+table's slew; both outputs carry the table's load. Delays run from 50 % of the input's swing to
+50 % of the output's own swing, slews are 20-80 % of the output's own swing, both levels taken
+from the cell's DC operating point at that corner.
+
+Budget (counted, printed): per cell and corner, one static run (operating points and the bias
+pins' capacitance) and one ngspice run per input slew, each holding loads x 2 edges transients.
+
+    python3 -m ensteer.characterise --cell mcml_buf_1 --corner typ_1p20V_25C --out build/char
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ensteer import cells, measure, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+SLEWS_NS = [0.01, 0.03, 0.07, 0.15, 0.3]
+LOADS_PF = [0.001, 0.004, 0.008, 0.016, 0.032]
+RAMP_SHARE = 0.6      # a straight ramp's 20-80 % time over its full time
+LEAD_S = 40e-12       # time before the ramp's first half, so the run starts settled
+SETTLE_S = 2e-9       # after the ramp: several of the slowest output's time constants
+TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+
+
+class CharError(Exception):
+    """A run failed or a figure could not be measured."""
+
+
+def levels(vdd, path=ROOT / "benches/levels.spice"):
+    """(0 level, 1 level) of the weakest levels, numeric at this vdd."""
+    got = {}
+    for ln in Path(path).read_text().splitlines():
+        m = re.match(r"\s*\.param\s+(hi0|lo1)\s*=\s*\{\s*vdd\s*-\s*([0-9.]+)\s*\}\s*$", ln)
+        if m:
+            got[m.group(1)] = vdd - float(m.group(2))
+    if set(got) != {"hi0", "lo1"}:
+        raise CharError(f"{path}: cannot read hi0 and lo1 as 'vdd - x'")
+    return got["hi0"], got["lo1"]
+
+
+def subckt_ports(netlist, name):
+    for ln in Path(netlist).read_text().splitlines():
+        w = ln.split()
+        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == name:
+            return w[2:]
+    raise CharError(f"{netlist}: no .subckt {name}")
+
+
+def _header(corner, netlist):
+    inc = [netlist, ROOT / "benches/refbias.spice", ROOT / "benches/levels.spice"]
+    return ngspice.header(corner) + "".join(f".include {Path(p).resolve()}\n" for p in inc)
+
+
+def _dut(name, ports, desc, suffix=""):
+    pa, pb = desc["pair"]
+    nodes = []
+    for p in ports:
+        if p == "VDD":
+            nodes.append("vdd" + suffix)
+        elif p == "VSS":
+            nodes.append("0")
+        elif p in desc["bias"]:
+            nodes.append(p.lower() + suffix if suffix.startswith("_b") else p.lower())
+        else:
+            nodes.append(p.lower() + suffix)
+    return f"xdut{suffix} {' '.join(nodes)} {name}\n"
+
+
+def static_deck(name, ports, desc, corner, netlist):
+    """Operating points in both states (levels, supply and input currents) and an AC run for
+    the bias pins' capacitance."""
+    vdd = corner["vdd"]
+    lo, hi = levels(vdd)
+    pa, pb = desc["pair"]
+    d = f"* static {name}\n" + _header(corner, netlist)
+    d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    for s, (va, vb) in (("_s1", (hi, lo)), ("_s0", (lo, hi))):
+        d += f"vvdd{s} vdd{s} 0 {{vdd}}\n"
+        d += f"v{pa.lower()}{s} {pa.lower()}{s} 0 {va}\nv{pb.lower()}{s} {pb.lower()}{s} 0 {vb}\n"
+        d += _dut(name, ports, desc, s)
+    # Bias pins through 0 V sources that carry an AC volt in turn: C = Im(I / V) / omega.
+    for b in desc["bias"]:
+        d += f"vac_{b.lower()} {b.lower()}_b {b.lower()} dc 0 ac 0\n"
+    d += f"vvdd_b vdd_b 0 {{vdd}}\nv{pa.lower()}_b {pa.lower()}_b 0 {hi}\nv{pb.lower()}_b {pb.lower()}_b 0 {lo}\n"
+    d += _dut(name, ports, desc, "_b")
+    d += ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\n"
+    for s in ("_s1", "_s0"):
+        for o in desc["outputs"]:
+            d += f'let x = v({o.lower()}{s})\necho "v_{o}{s} = $&x"\n'
+        d += f'let x = -{vdd} * i(vvdd{s}) - v({pa.lower()}{s}) * i(v{pa.lower()}{s}) - v({pb.lower()}{s}) * i(v{pb.lower()}{s})\necho "p{s} = $&x"\n'
+    for b in desc["bias"]:
+        for other in desc["bias"]:
+            d += f"alter vac_{other.lower()} ac = {1 if other == b else 0}\n"
+        d += (f"ac lin 1 100meg 100meg\nlet cr = abs(imag(i(vac_{b.lower()}) / v({b.lower()}_b)) / "
+              f"(2 * pi * 100e6))\necho \"c_{b} = $&cr\"\n")
+    d += ".endc\n.end\n"
+    return d
+
+
+def ramp(t0, dur, v0, v1):
+    return f"[ 0 {v0} {t0:.6g} {v0} {t0 + dur:.6g} {v1} 1000 {v1} ]"
+
+
+def timing_deck(name, ports, desc, corner, netlist, slew_ns, tag):
+    """One run: every load and both edges at one input slew."""
+    lo, hi = levels(corner["vdd"])
+    pa, pb = desc["pair"]
+    dur = slew_ns * 1e-9 / RAMP_SHARE
+    t0 = LEAD_S + dur / 2
+    tstep = 10e-12 + dur / 100
+    tstop = t0 + dur + SETTLE_S
+    d = f"* timing {name} slew {slew_ns} ns\n" + _header(corner, netlist)
+    d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    d += f"va {pa.lower()} 0 {lo}\nva_n {pb.lower()} 0 {hi}\n" + _dut(name, ports, desc)
+    outs = list(desc["outputs"])
+    for o in outs:
+        d += f"cload_{o.lower()} {o.lower()} 0 1f\n"
+    d += TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
+    files = []
+    for c in LOADS_PF:
+        for edge in ("rise", "fall"):
+            a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
+            d += f"alter @va[pwl] = {ramp(t0, dur, a0, a1)}\n"
+            d += f"alter @va_n[pwl] = {ramp(t0, dur, a1, a0)}\n"
+            for o in outs:
+                d += f"alter cload_{o.lower()} = {c * 1e-12:.6g}\n"
+            d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
+            f = f"{tag}_{c}_{edge}.txt"
+            files.append((c, edge, f))
+            vec = [f"v({pa.lower()})", f"v({pb.lower()})"] + [f"v({o.lower()})" for o in outs]
+            d += f"wrdata {f} {' '.join(vec)} i(va) i(va_n) i(vvdd)\ndestroy all\n"
+    d += ".endc\n.end\n"
+    return d, files, dict(t0=t0, dur=dur, tstop=tstop)
+
+
+def characterise(name, corner_name, outdir, jobs=1):
+    desc = cells.cell(name)
+    corner = ngspice.corners(ROOT / "signoff/ensteer.limits.toml")[corner_name]
+    netlist = ROOT / f"build/extracted/{name}.spice"
+    if not netlist.is_file():
+        raise CharError(f"no extracted netlist {netlist} (make extract)")
+    ports = subckt_ports(netlist, name)
+    work = Path(outdir) / corner_name / name
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    in_lo, in_hi = levels(vdd)
+
+    out = ngspice.run(static_deck(name, ports, desc, corner, netlist), work / "static",
+                      "static.sp")
+    keys = [f"v_{o}{s}" for o in desc["outputs"] for s in ("_s1", "_s0")]
+    keys += ["p_s1", "p_s0"] + [f"c_{b}" for b in desc["bias"]]
+    fig = {k: v[0] for k, v in ngspice.figures(out, keys).items()}
+    out_levels = {}
+    for o, sense in desc["outputs"].items():
+        v1, v0 = fig[f"v_{o}_s1"], fig[f"v_{o}_s0"]
+        hi_, lo_ = (v1, v0) if sense > 0 else (v0, v1)
+        if not hi_ > lo_:
+            raise CharError(f"{name} {corner_name}: {o} does not follow its input ({v1}, {v0})")
+        out_levels[o] = (lo_, hi_)
+
+    def one(k):
+        s = SLEWS_NS[k]
+        deck, files, tm = timing_deck(name, ports, desc, corner, netlist, s, f"s{k}")
+        ngspice.run(deck, work / f"slew{k}", "timing.sp", runs=len(files))
+        return k, files, tm
+
+    runs = 1 + len(SLEWS_NS)
+    print(f"characterise {name} {corner_name}: {runs} ngspice runs, "
+          f"{len(SLEWS_NS) * len(LOADS_PF) * 2} transients, {jobs} workers", flush=True)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        results = list(ex.map(one, range(len(SLEWS_NS))))
+
+    outs = list(desc["outputs"])
+    names = ["in", "in_n"] + [o.lower() for o in outs] + ["iin", "iin_n", "ivdd"]
+    tables = {o: {t: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
+                  for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                            "rise_energy", "fall_energy")} for o in outs}
+    caps = {p: [] for p in desc["pair"]}
+    p_static = (fig["p_s1"] + fig["p_s0"]) / 2
+    for k, files, tm in results:
+        for c, edge, f in files:
+            w = measure.read_wrdata(work / f"slew{k}" / f, names)
+            t = w["t"]
+            rising_in = edge == "rise"
+            for p, ivec in ((desc["pair"][0], "iin"), (desc["pair"][1], "iin_n")):
+                q = measure.integrate(t, w[ivec], t[0], t[-1])
+                caps[p].append(abs(q) / (in_hi - in_lo))
+            # Internal energy as Liberty means it: what the supply gives over the run beyond its
+            # static power, less C x VDD^2 for each output load this edge charges (a power tool
+            # adds that for every net it sees rise).
+            e_sup = measure.integrate(t, [-vdd * i for i in w["ivdd"]], t[0], t[-1])
+            rising_outs = [o for o, sn in desc["outputs"].items() if (sn > 0) == rising_in]
+            e_int = (e_sup - p_static * (t[-1] - t[0])
+                     - len(rising_outs) * c * 1e-12 * vdd * vdd)
+            j = LOADS_PF.index(c)
+            for o, sense in desc["outputs"].items():
+                o_rising = rising_in == (sense > 0)
+                d = measure.delay(t, w["in"], w[o.lower()], (in_lo, in_hi), out_levels[o],
+                                  rising_in, o_rising)
+                sl = measure.slew(t, w[o.lower()], out_levels[o], o_rising)
+                kind = "rise" if o_rising else "fall"
+                tables[o][f"cell_{kind}"][k][j] = d * 1e9
+                tables[o][f"{kind}_transition"][k][j] = sl * 1e9
+                # The pair's edge switches every output at once: the cell's energy is booked on
+                # the first output's edge, the others carry none.
+                own = o == outs[0]
+                tables[o][f"{kind}_energy"][k][j] = (e_int if own else 0.0) * 1e12
+    for o in tables:
+        for tname, rows in tables[o].items():
+            if any(v is None or not math.isfinite(v) for r in rows for v in r):
+                raise CharError(f"{name} {corner_name}: {o} {tname} has holes")
+    data = {
+        "cell": name, "corner": corner_name, "vdd": vdd, "temp": corner["temp"],
+        "input_levels": [in_lo, in_hi], "output_levels": out_levels,
+        "slews_ns": SLEWS_NS, "loads_pf": LOADS_PF,
+        "leakage_nw": {"s1": fig["p_s1"] * 1e9, "s0": fig["p_s0"] * 1e9},
+        "capacitance_pf": {p: sum(v) / len(v) * 1e12 for p, v in caps.items()},
+        "bias_capacitance_pf": {b: fig[f"c_{b}"] * 1e12 for b in desc["bias"]},
+        "tables": tables, "runs": runs,
+    }
+    path = Path(outdir) / corner_name / f"{name}.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True, action="append")
+    ap.add_argument("--corner", required=True, action="append")
+    ap.add_argument("--out", default="build/char")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    try:
+        for c in a.cell:
+            for k in a.corner:
+                print(f"wrote {characterise(c, k, a.out, a.jobs)}")
+    except (CharError, KeyError, measure.MeasureError, ngspice.SpiceError) as e:
+        print(f"characterise: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,275 @@
+"""The Liberty writer (ensteer/liberty.py) on a small characterisation dict shaped like the
+characteriser's JSON, and the Liberty reader behind the timed Verilog (ensteer/verilog.py) on
+small Liberty texts and on the built Liberty when there is one."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from ensteer import datasheet, liberty, verilog
+from ensteer.liberty import LibertyError
+from ensteer.verilog import VerilogError
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT_LIB = ROOT / "build/lib/ensteer_mcml_typ_1p20V_25C.lib"
+
+
+def values(rows):
+    return "values ( \\\n" + ", \\\n".join(
+        '"' + ", ".join(f"{v:.6g}" for v in r) + '"' for r in rows) + " \\\n);"
+
+
+def grid(n_rows, n_cols):
+    # Every entry distinct: 10 x row + column.
+    return [[10.0 * i + j for j in range(n_cols)] for i in range(n_rows)]
+
+
+# 1. middle.
+def test_middle_of_5x5():
+    # Row 2, column 2: 10 x 2 + 2 = 22.
+    assert verilog.middle(values(grid(5, 5))) == 22.0
+
+
+def test_middle_of_unequal_table_keeps_rows_and_columns():
+    # 3 rows of 5: row 1, column 2 = 12. Rows and columns swapped would read row 2, column 1
+    # = 21.
+    assert verilog.middle(values(grid(3, 5))) == 12.0
+
+
+def test_middle_is_the_same_for_the_transposed_table():
+    # The middle of each axis is kept under transposition (row 2, column 1 of the 5 x 3
+    # transpose is row 1, column 2 of the original), so a transpose cannot show a swap; the
+    # 3 x 5 case above does.
+    t = [list(c) for c in zip(*grid(3, 5))]
+    assert verilog.middle(values(t)) == 12.0
+
+
+@pytest.mark.parametrize("body, says", [
+    ('values ("1, 2, 3", "4, 5");', "ragged"),
+    ('values ("1, 2, 3", "4, x, 6", "7, 8, 9");', "not numbers"),
+    ('values ("1, 2, 3", "4, , 6", "7, 8, 9");', "not numbers"),
+    ('values ();', "missing or ragged"),
+    ('index_1 ("1, 2");', "without values"),
+])
+def test_middle_refuses_bad_tables(body, says):
+    with pytest.raises(VerilogError, match=says):
+        verilog.middle(body)
+
+
+# 2. arcs on a small Liberty text.
+def table(kind, mid):
+    rows = [[mid + 0.1 * (3 * (i - 1) + (j - 1)) for j in range(3)] for i in range(3)]
+    return (f"{kind} (d3) {{\n index_1 (\"0.01, 0.1, 1\");\n index_2 (\"0.001, 0.01, 0.1\");\n"
+            f" {values(rows)}\n}}\n")
+
+
+def timing(rel, rise, fall):
+    return (f"timing () {{\n related_pin : \"{rel}\";\n timing_sense : positive_unate;\n"
+            + table("cell_rise", rise) + table("rise_transition", 9.0)
+            + table("cell_fall", fall) + table("fall_transition", 9.0) + "}\n")
+
+
+def out_pin(name, arcs):
+    return (f"pin ({name}) {{\n direction : output;\n function : \"(A&B)\";\n"
+            + "".join(timing(*a) for a in arcs) + "}\n")
+
+
+IN_PINS = "pin (A) { direction : input; capacitance : 0.001; }\n" \
+          "pin (B) { direction : input; capacitance : 0.001; }\n"
+# A cell before the one asked for, with its own arcs, so that reading the wrong cell shows.
+SMALL_LIB = ("library (tiny) {\n"
+             "cell (tiny_1) {\n" + IN_PINS + out_pin("Y", [("A", 7.0, 7.5)]) + "}\n"
+             "cell (tiny_2) {\n area : 1;\n" + IN_PINS
+             + out_pin("Y", [("A", 1.0, 1.5), ("B", 2.0, 2.5)])
+             + out_pin("Z", [("A", 3.0, 3.5), ("B", 4.0, 4.5)]) + "}\n"
+             "cell (inv_0) {\n pin (A) { direction : input; }\n"
+             " pin (Y) { direction : output; function : \"!A\"; }\n}\n}\n")
+
+
+def test_arcs_of_a_two_output_cell():
+    got = verilog.arcs(SMALL_LIB, "tiny_2")
+    # The middles are the `mid` each table was built around.
+    assert got == [("A", "Y", 1.0, 1.5), ("B", "Y", 2.0, 2.5),
+                   ("A", "Z", 3.0, 3.5), ("B", "Z", 4.0, 4.5)]
+
+
+def test_arcs_missing_cell_raises():
+    with pytest.raises(VerilogError, match="no group matching"):
+        verilog.arcs(SMALL_LIB, "tiny_3")
+
+
+def test_arcs_cell_without_timing_raises():
+    with pytest.raises(VerilogError, match="no timing arcs"):
+        verilog.arcs(SMALL_LIB, "inv_0")
+
+
+def test_arcs_timing_without_related_pin_raises():
+    text = SMALL_LIB.replace('related_pin : "B";', "")
+    with pytest.raises(VerilogError, match="without related_pin"):
+        verilog.arcs(text, "tiny_2")
+
+
+def test_block_unclosed_raises():
+    with pytest.raises(VerilogError, match="not closed"):
+        verilog._block("cell (x) { pin (A) { direction : input; }", r"\bcell\s*\(\s*x\s*\)")
+
+
+def test_groups_finds_nested_groups_in_order():
+    text = "a () { b () { x; } b () { y; c () { b () { z; } } } }"
+    assert verilog._groups(text, r"\bb\s*\(\s*\)") == [" x; ", " y; c () { b () { z; } } "]
+
+
+MODEL = ("`timescale 1ns/1ps\nmodule tiny_2 (A, B, Y);\n  input A, B;\n  output Y;\n"
+         "  assign Y = A & B;\nendmodule\n")
+
+
+def test_timed_model_puts_specify_before_endmodule():
+    text = verilog.timed_model(MODEL, [("A", "Y", 0.0269145, 0.057506)], ["a.v", "b.lib"])
+    assert text.startswith("// Generated by ensteer/verilog.py from a.v, b.lib;")
+    # Four decimals of ns: 0.0269145 -> 0.0269, 0.057506 -> 0.0575.
+    assert "    (A => Y) = (0.0269, 0.0575);\n" in text
+    assert (text.index("  assign Y") < text.index("  specify\n") < text.index("(A => Y)")
+            < text.index("  endspecify\n") < text.index("endmodule"))
+    assert text.rstrip().endswith("endmodule")
+
+
+def test_timed_model_refuses_two_modules():
+    two = MODEL + MODEL.replace("tiny_2", "tiny_3")
+    with pytest.raises(VerilogError, match="exactly one module"):
+        verilog.timed_model(two, [("A", "Y", 1.0, 1.0)], ["a.v"])
+
+
+@pytest.mark.skipif(not BUILT_LIB.is_file(),
+                    reason="no built Liberty build/lib/ensteer_mcml_typ_1p20V_25C.lib (make lib)")
+def test_arcs_of_the_built_liberty_lie_inside_their_tables():
+    text = BUILT_LIB.read_text()
+    cells = re.findall(r"\bcell\s*\(\s*(\w+)\s*\)", text)
+    assert cells
+    for cell in cells:
+        for rel, out, rise, fall in verilog.arcs(text, cell):
+            for tab, v in (("cell_rise", rise), ("cell_fall", fall)):
+                _, _, rows = datasheet.lib_table(text, cell, out, rel, tab)
+                flat = [x for r in rows for x in r]
+                assert min(flat) <= v <= max(flat), (cell, rel, out, tab)
+                assert v == rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+# 3. liberty.
+def test_lef_area(tmp_path):
+    p = tmp_path / "c.lef"
+    p.write_text("MACRO c\n  CLASS CORE ;\n  SIZE 7.68 BY 3.78 ;\nEND c\n")
+    # 7.68 x 3.78 = 29.0304 um2.
+    assert liberty.lef_area(p) == pytest.approx(29.0304, abs=1e-9)
+
+
+def test_lef_area_without_size_raises(tmp_path):
+    p = tmp_path / "c.lef"
+    p.write_text("MACRO c\n  CLASS CORE ;\nEND c\n")
+    with pytest.raises(LibertyError, match="no SIZE"):
+        liberty.lef_area(p)
+
+
+def char_table(base):
+    # 3 x 3, distinct entries that print exactly in six digits: base + 0.001 x (10 row + col).
+    return [[round(base + 0.001 * (10 * i + j), 6) for j in range(3)] for i in range(3)]
+
+
+def char_data(corner="typ_1p20V_25C"):
+    """The characteriser's JSON for mcml_buf_1 (ensteer/characterise.py), on a 3 x 3 grid."""
+    tabs = {}
+    for k, o in enumerate(("Y", "Y_N")):
+        tabs[o] = {name: char_table(0.1 * (6 * k + n + 1)) for n, name in enumerate(
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+             "rise_energy", "fall_energy"))}
+    return {
+        "cell": "mcml_buf_1", "corner": corner, "vdd": 1.2, "temp": 25,
+        "input_levels": [0.9, 1.17], "output_levels": {"Y": [0.885, 1.197], "Y_N": [0.885, 1.197]},
+        "slews_ns": [0.01, 0.07, 0.3], "loads_pf": [0.001, 0.008, 0.032],
+        "leakage_nw": {"s1": 110500.0, "s0": 109500.0},
+        "capacitance_pf": {"A": 0.0078, "A_N": 0.0079},
+        "bias_capacitance_pf": {"VBN": 0.0122, "VBP": 0.0118},
+        "tables": tabs, "runs": 4,
+    }
+
+
+def lib_text(datas=None, corner="typ_1p20V_25C"):
+    datas = datas or [char_data()]
+    return liberty.library_text(corner, datas, {d["cell"]: 29.0304 for d in datas}, ["x.json"])
+
+
+def test_library_refuses_differing_grids():
+    other = char_data()
+    other["loads_pf"] = [0.001, 0.008, 0.016]
+    with pytest.raises(LibertyError, match="index grid differs"):
+        lib_text([char_data(), other])
+
+
+def test_library_refuses_another_corner():
+    with pytest.raises(LibertyError, match="data of corner typ_1p20V_25C, not slow_1p08V_125C"):
+        lib_text(corner="slow_1p08V_125C")
+
+
+def pin_body(text, pin):
+    return verilog._block(text, rf"\bpin\s*\(\s*{pin}\s*\)")
+
+
+def test_liberty_braces_balance_and_header():
+    text = lib_text()
+    assert text.count("{") == text.count("}")
+    assert "library (ensteer_mcml_typ_1p20V_25C) {" in text
+    assert "nom_voltage : 1.2;" in text and "nom_temperature : 25;" in text
+    assert 'index_2 ("0.001, 0.008, 0.032");' in text
+    assert "area : 29.0304;" in text
+
+
+def test_liberty_input_capacitances():
+    text = lib_text()
+    for pin, c in (("A", "0.0078"), ("A_N", "0.0079")):
+        body = pin_body(text, pin)
+        assert "direction : input;" in body
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert re.search(rf"(?<!\w){key} : {c};", body), (pin, key)
+    assert "capacitance : 0.0122;" in pin_body(text, "VBN")
+    assert "capacitance : 0.0118;" in pin_body(text, "VBP")
+
+
+def test_liberty_leakage_states():
+    text = lib_text()
+    cell = verilog._block(text, r"\bcell\s*\(\s*mcml_buf_1\s*\)")
+    groups = verilog._groups(cell, r"\bleakage_power\s*\(\s*\)")
+    got = [(re.search(r"value : (\S+);", g).group(1), re.search(r'when : "([^"]*)";', g).group(1))
+           for g in groups]
+    # s1 is A high and A_N low; the cell's figure is the mean: (110500 + 109500) / 2 = 110000.
+    assert got == [("110500", "A&!A_N"), ("109500", "!A&A_N")]
+    assert "cell_leakage_power : 110000;" in cell
+
+
+def test_liberty_timing_senses():
+    text = lib_text()
+    for out, senses in (("Y", {"A": "positive_unate", "A_N": "negative_unate"}),
+                        ("Y_N", {"A": "negative_unate", "A_N": "positive_unate"})):
+        got = {}
+        for g in verilog._groups(pin_body(text, out), r"\btiming\s*\(\s*\)"):
+            rel = re.search(r'related_pin : "(\w+)";', g).group(1)
+            got[rel] = re.search(r"timing_sense : (\w+);", g).group(1)
+        assert got == senses, out
+
+
+def test_liberty_one_internal_power_on_y_from_a():
+    text = lib_text()
+    assert len(re.findall(r"\binternal_power\s*\(", text)) == 1
+    assert not verilog._groups(pin_body(text, "Y_N"), r"\binternal_power\s*\(\s*\)")
+    (g,) = verilog._groups(pin_body(text, "Y"), r"\binternal_power\s*\(\s*\)")
+    assert 'related_pin : "A";' in g
+    # rise_energy of Y starts at 0.1 x 5 = 0.5: its middle is 0.5 + 0.011 = 0.511.
+    assert verilog.middle(verilog._block(g, r"\brise_power\s*\(\s*\w+\s*\)")) == 0.511
+
+
+def test_liberty_round_trip_through_arcs():
+    # Each table's middle is base + 0.011; both inputs of the pair carry the output's tables.
+    # Y: cell_rise base 0.1, cell_fall 0.2; Y_N: cell_rise 0.7, cell_fall 0.8.
+    got = verilog.arcs(lib_text(), "mcml_buf_1")
+    assert got == [("A", "Y", 0.111, 0.211), ("A_N", "Y", 0.111, 0.211),
+                   ("A", "Y_N", 0.711, 0.811), ("A_N", "Y_N", 0.711, 0.811)]
+

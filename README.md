@@ -6,10 +6,11 @@ chip. The circuits follow "Back to the Future: Current-Mode Processor in the Era
 Scaled CMOS" (IEEE Transactions on VLSI Systems, 2015), cited below as *the study*; sizes are
 our own, for `sg13_lv_nmos` and `sg13_lv_pmos`, measured after extraction.
 
-Built so far: the one-row template; `mcml_buf_1` (layout, schematic, function model, LEF,
-extracted netlist); the reference-bias fixture; the specification's rows with their benches;
-the buffer's two planted faults. Everything else of the plan is listed, with its reason, in
-[`signoff/pending`](signoff/pending).
+Built so far: the one-row template; `mcml_buf_1` with every view (layout, schematic, LEF,
+extracted netlist, Liberty at both corners, Verilog with delays from Liberty) and its
+[datasheet](docs/datasheets/mcml_buf_1.md) against the kit's `sg13g2_buf_1`; the reference-bias
+fixture; the specification's rows with their benches; the buffer's two planted faults.
+Everything else of the plan is listed, with its reason, in [`signoff/pending`](signoff/pending).
 
 ## The two commands
 
@@ -18,12 +19,13 @@ On a fresh machine of the project's kind (the `chip` image: KLayout, Magic, Netg
 
 | command | what it does |
 |---|---|
-| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists (`build/extracted`) |
-| `make test` | `make`, then the unit tests (`pytest`), then the whole `signoff run signoff/ensteer.toml`, printing the pending list first |
+| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets compare against (`build/extracted`), characterisation (`build/char`), Liberty at both corners (`build/lib`), Verilog with specify delays (`build/verilog`) |
+| `make test` | `make`, then the unit tests (`pytest`), then the whole `signoff run signoff/ensteer.toml` (printing the pending list first), then the datasheets (`build/datasheets`), which fail when a cross-check misses |
 
 `.ci/run` installs what these use (Debian's `make` if missing, `pip install -r requirements.txt`)
 and runs `make test`. Smaller targets: `make gds CELL=mcml_buf_1` redraws one layout and nothing
-downstream; `make views` copies the built LEF into the committed `lef/`.
+downstream; `make views` copies the built LEF, Liberty, Verilog and datasheets into the committed
+`lef/`, `lib/`, `verilog/` and `docs/datasheets/`.
 
 ## Sign-off
 
@@ -35,9 +37,10 @@ includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (m
 rsync command that `signoff help project` gives); `signoff run` compares the two.
 
 Run of 2026-12-19 (`make test`, this commit's tree): SIGNOFF OPEN, with `lock`, `drc`,
-`abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`, `rebuilt`, `logic`, `spec`
-and `faults` passing for `mcml_buf_1` at both corners; `liberty`, `arcs` and `routed` open on
-the pending list.
+`abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`, `logic`, `liberty`, `arcs`
+(92 items: delays, slews, capacitance, leakage and energy at both corners), `spec`, `rebuilt`
+(LEF, both Liberty files, Verilog) and `faults` passing for `mcml_buf_1`; `routed` open on the
+pending list.
 
 ## Specification (requirement 2)
 
@@ -103,7 +106,15 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 
 | cell | function | size (um) | area (um2) | kit comparison | state |
 |---|---|---|---|---|---|
-| `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 7.68 x 3.78 | 29.03 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF) | drawn checks, logic and spec rows pass at both corners; Liberty pending |
+| `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 7.68 x 3.78 | 29.03 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF) | every view; all checks but `routed` pass at both corners; [datasheet](docs/datasheets/mcml_buf_1.md) |
+
+From the datasheet (run of 2026-12-19, tt, 30 ps input slew, 8 fF on each output): delay 30 /
+47 ps (rise / fall) against 72 / 73 ps for `sg13g2_buf_1`; energy per bit at 2 Gb/s 55 fJ
+against 5.8 fJ, the price of a 92 uA tail that flows whatever the data; and a maximum toggle
+rate of 2.31 GHz against the kit buffer's 6.65 GHz. The last is a finding, not a row: the
+output's fall settles slowly because the load works near the edge of saturation at its 0
+level (swing study, section 5); a more linear load, which needs a VBP below the fixture's
+range at ss, is the lever.
 
 `mcml_buf_1` sizes (`layout/sizes.csv`, from the swing study): tail 2 x 0.96 / 0.53 um (two
 halves), pair 4 x 0.96 / 0.13 um each side, loads 4 x 0.58 / 0.13 um each side. The first
@@ -138,10 +149,10 @@ Not in CI: the swing study (`study/swing/run.sh`, 0.59 min) and the review probe
 |---|---|
 | `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips), `mcml_buf.rb`, `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers: `lef.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench) |
+| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench) |
 | `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp` and `gain.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
 | `study/swing/` | the swing study's decks ([docs/swing-study.md](docs/swing-study.md)) |
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
-| `lef/` | committed LEF, generated by `ensteer/lef.py` (`make views`), held to the built one by `[[rebuilt]]` |
-| `docs/` | [review table](docs/review.md) of the design review's findings |
+| `lef/`, `lib/`, `verilog/` | committed views, generated by `ensteer/lef.py`, `liberty.py`, `verilog.py` (`make views`; each says so in its header), held to the built ones by `[[rebuilt]]` |
+| `docs/` | [review table](docs/review.md) of the design review's findings, [swing study](docs/swing-study.md), `datasheets/` (generated by `ensteer/datasheet.py`) |
 | `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/faults/` for planted-fault patches |
