@@ -131,14 +131,15 @@ no figure).
 | install (`pip install -r requirements.txt`; Debian `make` already present) | 0.07 |
 | layouts (`make gds`) | 0.07 |
 | LEF (`make lef`) | 0.01 |
-| extraction (`signoff extract`, all cells) | 0.09 |
-| unit tests (`pytest`, 63 tests: 13 KLayout and about 20 ngspice runs) | 0.81 |
-| `signoff run`, with the spec benches and 2 planted faults | 0.58 |
-| characterisation | not built |
+| extraction (`signoff extract`, the library's cells and `sg13g2_buf_1`) | 0.10 |
+| characterisation (2 corners: 12 ngspice runs, 100 transients, 2 workers) | 0.31 |
+| Liberty and Verilog | 0.01 |
+| unit tests (`pytest`, 140 tests: 13 KLayout and about 20 ngspice runs) | 0.93 |
+| `signoff run`, with the spec benches and 2 planted faults | 0.81 |
+| datasheet benches (PRBS, toggle-rate bisection, cross-checks, the kit cell) | 0.66 |
 | routed block | not built |
-| datasheet benches | not built |
 | own DRC decks | not built |
-| whole `.ci/run` on a clean clone | 1.87 |
+| whole `.ci/run` on a clean clone | 3.09 |
 
 Not in CI: the swing study (`study/swing/run.sh`, 0.59 min) and the review probes
 (`benches/review/run.sh`), both reported in their documents.
