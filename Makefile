@@ -20,10 +20,10 @@ JOBS ?= $(shell nproc)
 # The kit's KLayout folder holds the SG13_dev PCell library that the generators place.
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds lef extract char lib verilog datasheet views test unit signoff clean
+.PHONY: all gds lef extract char lib verilog block block-link netcheck netcheck-link datasheet views test unit signoff clean
 .SECONDEXPANSION:
 
-all: gds lef extract char lib verilog
+all: gds lef extract char lib verilog block
 
 # Always redrawn: a generator reads template.rb, devices.rb and sizes.csv, and a planted
 # fault's patch must reach the GDS even when a copied build folder looks newer.
@@ -64,6 +64,31 @@ verilog: lib
 	  $(PYTHON) -m ensteer.verilog --cell $$c --lib build/lib/ensteer_mcml_$(TIMING_CORNER).lib --out build/verilog || exit 1; \
 	done
 
+# The routed block: OpenROAD-flow-scripts on a copy of the kit's platform outside FLOW_HOME,
+# with the library's LEF, Liberty and GDS added (block/config.mk). Always run afresh: it takes
+# the layouts as now drawn.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_DB := build/block/results/ihp-sg13g2/ensteer_block/base/6_final.odb
+OPENROAD ?= openroad
+block: gds lef lib
+	rm -rf build/platform build/block
+	mkdir -p build/platform
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 build/platform/
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  ENSTEER_ROOT=$(CURDIR) PLATFORM_DIR=$(CURDIR)/build/platform/ihp-sg13g2 \
+	  WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(JOBS)
+
+# The block's netlist linked without placement: seconds, for the planted faults.
+block-link:
+	$(OPENROAD) -exit block/link.tcl
+
+# The own net check (ensteer/netcheck.py) on the final database and on the linked netlist.
+netcheck: block netcheck-link
+	$(OPENROAD) -python -exit ensteer/netcheck.py $(BLOCK_DB)
+
+netcheck-link: block-link
+	$(OPENROAD) -python -exit ensteer/netcheck.py build/block_link/ensteer_block.odb
+
 # Datasheets come after the sign-off, from its report, so each figure can name that run.
 datasheet: signoff
 	$(PYTHON) -m ensteer.datasheet $(CELLS:%=--cell %) --out build/datasheets
@@ -76,7 +101,7 @@ views: lef lib verilog
 	cp build/verilog/*.v verilog/
 	if ls build/datasheets/*.md >/dev/null 2>&1; then cp build/datasheets/*.md docs/datasheets/; fi
 
-test: all unit signoff datasheet
+test: all unit netcheck signoff datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests

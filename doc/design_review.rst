@@ -34,8 +34,13 @@ buf_x_at_1v2 (A = 1.2 V)  1.200 V
 
 **Verdict: holds.** The kit buffer gives a full 1 for both MCML levels.
 
-**Status: not built yet.** The routed block is plan step 4; the case stands on the pending list
-as ``plan:review:mcml_nets_buffered``.
+**Status: fixed.** The routed block (``block/``) marks every net on an MCML pin dont_touch and
+buffers no port (``block/place_mcml.tcl``, ``block/config.mk``); the block has no clock that
+reaches an MCML pin. The project's net check (``ensteer/netcheck.py``) reads the final database
+and fails when an MCML-level net reaches any pin that is not an MCML signal pin or a block
+port; the planted fault ``cmos_buffer_on_mcml_net`` (a kit buffer on net p1) is caught by it in
+every ``signoff run``. When the latch brings MCML clock pairs (plan step 6), the same check
+covers them.
 
 **Rule for the routed block.** Every net on an MCML-level pin is dont_touch and is excluded
 from clock-tree synthesis and from buffering; the routed block's own database check fails

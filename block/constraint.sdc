@@ -1,0 +1,6 @@
+# Ensteer routed block: the CMOS path is clocked; the MCML pairs pass from port to port.
+current_design ensteer_block
+create_clock -name clk -period 2.0 [get_ports clk]
+set_input_delay 0.4 -clock clk [get_ports {d rst_n}]
+set_output_delay 0.4 -clock clk [get_ports q]
+set_max_delay 1.0 -from [get_ports {in_p in_n}] -to [get_ports {out_p out_n}]

@@ -9,8 +9,10 @@ our own, for `sg13_lv_nmos` and `sg13_lv_pmos`, measured after extraction.
 Built so far: the one-row template; `mcml_buf_1` with every view (layout, schematic, LEF,
 extracted netlist, Liberty at both corners, Verilog with delays from Liberty) and its
 [datasheet](docs/datasheets/mcml_buf_1.md) against the kit's `sg13g2_buf_1`; the reference-bias
-fixture; the specification's rows with their benches; the buffer's two planted faults.
-Everything else of the plan is listed, with its reason, in [`signoff/pending`](signoff/pending).
+fixture; the specification's rows with their benches; the routed block, where OpenROAD places
+and routes an abutting cluster of buffers beside kit cells, with the project's own net check;
+four planted faults. Everything else of the plan is listed, with its reason, in
+[`signoff/pending`](signoff/pending).
 
 ## The two commands
 
@@ -19,8 +21,8 @@ On a fresh machine of the project's kind (the `chip` image: KLayout, Magic, Netg
 
 | command | what it does |
 |---|---|
-| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets compare against (`build/extracted`), characterisation (`build/char`), Liberty at both corners (`build/lib`), Verilog with specify delays (`build/verilog`) |
-| `make test` | `make`, then the unit tests (`pytest`), then the whole `signoff run signoff/ensteer.toml` (printing the pending list first), then the datasheets (`build/datasheets`), which fail when a cross-check misses |
+| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets compare against (`build/extracted`), characterisation (`build/char`), Liberty at both corners (`build/lib`), Verilog with specify delays (`build/verilog`), and the routed block (`build/block`) |
+| `make test` | `make`, then the unit tests (`pytest`), the own net check on the routed block, the whole `signoff run signoff/ensteer.toml` (printing the pending list first), then the datasheets (`build/datasheets`), which fail when a cross-check misses |
 
 `.ci/run` installs what these use (Debian's `make` if missing, `pip install -r requirements.txt`)
 and runs `make test`. Smaller targets: `make gds CELL=mcml_buf_1` redraws one layout and nothing
@@ -36,11 +38,13 @@ pending list; no release is cut while `signoff/pending` holds a row. `signoff/en
 includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (made with the
 rsync command that `signoff help project` gives); `signoff run` compares the two.
 
-Run of 2026-12-19 (`make test`, this commit's tree): SIGNOFF OPEN, with `lock`, `drc`,
-`abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`, `logic`, `liberty`, `arcs`
-(92 items: delays, slews, capacitance, leakage and energy at both corners), `spec`, `rebuilt`
-(LEF, both Liberty files, Verilog) and `faults` passing for `mcml_buf_1`; `routed` open on the
-pending list.
+Run of 2026-12-19 (`make test`, this commit's tree): **SIGNOFF PASS**, all 14 checks passing
+(`goals` has nothing to judge): `lock`, `drc`, `abutment` (with the kit's cells), `lvs`, `pex`,
+`lef`, `original`, `routed`, `logic`, `liberty`, `arcs` (92 items: delays, slews, capacitance,
+leakage and energy at both corners), `spec`, `rebuilt` (LEF, both Liberty files, Verilog) and
+`faults` (4 planted faults caught). That signs off what is built. The plan is not finished:
+`signoff/pending` still holds every cell, study, check and fault not built yet under the
+project's own `plan:` keys, and the gain start value not met, so no release is cut.
 
 ## Specification (requirement 2)
 
@@ -100,7 +104,7 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 | transistors | the kit's SG13_dev `nmos` / `pmos` PCells (numeric parameters in metres), neighbours sharing one diffusion, flattened into one cell; sizes from `layout/sizes.csv` | |
 | boundary | prBoundary (189/4) at (0, 0, W, 3.78) | |
 | labels | every port on its metal's pin purpose (8/2, 10/2) with a label on 8/25, 10/25, in the top cell | |
-| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters and each cluster's VBN and VBP are joined to the block's bias nets by routing (later by `mcml_biastap_1` at the cluster's ends) | plan section 3; not exercised until the routed block |
+| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters, each cell in its row's orientation; each cluster's VBN and VBP are joined to the block's bias nets by routing (later by `mcml_biastap_1` at the cluster's ends). Every net on an MCML pin is dont_touch and ports are not buffered, so no CMOS cell lands on it; the MCML instances themselves are not dont_touch, since the flow's `global_connect` skips such instances and leaves their supplies open | routed block, run of 2026-12-19: four buffers abutting in an MX row, `routed` DRC and LVS clean; the first runs placed the cluster R0 in an MX row (NW.c, NW.d, LVS rails crossed) and marked the instances dont_touch (LVS: supplies open) |
 
 ## Cells
 
@@ -137,7 +141,7 @@ no figure).
 | unit tests (`pytest`, 140 tests: 13 KLayout and about 20 ngspice runs) | 0.93 |
 | `signoff run`, with the spec benches and 2 planted faults | 0.81 |
 | datasheet benches (PRBS, toggle-rate bisection, cross-checks, the kit cell) | 0.66 |
-| routed block | not built |
+| routed block (ORFS, 4 MCML and 3 kit cells, and the own net check) | ROUTED_MIN |
 | own DRC decks | not built |
 | whole `.ci/run` on a clean clone | 3.09 |
 
@@ -156,4 +160,5 @@ Not in CI: the swing study (`study/swing/run.sh`, 0.59 min) and the review probe
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
 | `lef/`, `lib/`, `verilog/` | committed views, generated by `ensteer/lef.py`, `liberty.py`, `verilog.py` (`make views`; each says so in its header), held to the built ones by `[[rebuilt]]` |
 | `docs/` | [review table](docs/review.md) of the design review's findings, [swing study](docs/swing-study.md), `datasheets/` (generated by `ensteer/datasheet.py`) |
+| `block/` | the routed block: structural netlist, ORFS configuration, the cluster placement hook, the link-only script for the faults |
 | `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/faults/` for planted-fault patches |

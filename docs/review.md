@@ -9,7 +9,7 @@ review are in [doc/design_review.rst](../doc/design_review.rst).
 |---|---|---|---|
 | DR-1 | source followers on the lower pair starve the tail at ss | swing study, section 4: an unshifted two-level AND2 schematic at ss ([swing-study.md](swing-study.md)); the fixture's replica is that two-level stack, unshifted | met for the study (tail keeps 0.31 V at ss, current within 1 % of the replica's); the same schematic misses the weakest-level closure, open with the drawn AND2 (plan step 5) |
 | DR-2 | unbounded ideal amplifier in the bias fixture | `benches/refbias.spice`: amplifier bounded to 0.1 to 0.9 V (tanh) with one pole; spec row `vbp` 0.15 to 0.85 V at both corners (0.407 / 0.269 V, run of 2026-12-19); `tests/test_bias.py::test_amplifier_at_its_bound_fails_the_vbp_row` drives it to each bound and the row rejects it | met |
-| DR-3 | bias nets buffered by the flow, or broken at fillers | routed block with bias nets dont_touch and the own bias-net check with a planted buffer (step 4); the second review's case 1 widens it to every MCML-level net | open: `plan:block:routed`, `plan:check:bias_nets`, `plan:review:mcml_nets_buffered` |
+| DR-3 | bias nets buffered by the flow, or broken at fillers | routed block (`block/`): VBN and VBP are routed nets, every MCML net dont_touch, `DONT_BUFFER_PORTS = 1`, the MCML cells in one abutting cluster; `ensteer/netcheck.py` on the final database fails unless each bias net reaches only MCML bias pins and its port, and each MCML-level net only MCML signal pins and ports (second review, case 1); faults `cmos_buffer_on_vbn` and `cmos_buffer_on_mcml_net` caught (signoff run of 2026-12-19, `routed` and `faults` pass) | met |
 | DR-4 | a symmetry axis taken from the drawing hides a moved branch | symmetry deck with axes from a per-cell table in `tests/cases` (step 11). The template already fixes each pair's axis: the cell's centre line, midway between the pair's two pin tracks (README, Template) | open: `plan:check:symmetry_deck` |
 | DR-5 | one VBN gives one-level and two-level tails different currents | the replica is the deepest (two-level) stack; the buffer's tail is lengthened to 0.53 um (swing study, section 5); spec row `tail_match` 0.95 to 1.05 at both corners (0.986 / 1.022, run of 2026-12-19) | met for the buffer; each new cell gets its row |
 | DR-6 | the fixture's current counted as the cell's leakage | the fixture runs from `vddb`, a copy of VDD (`evddb vddb 0 VDD 0 1`); `tests/test_bias.py::test_static_power_is_vdd_times_tail_current` holds the cell's static power within 10 % of 1.2 V x 100 uA, and `test_fixture_on_the_cells_supply_is_seen` shows the mistake at over twice that | met; Liberty leakage is compared when characterisation lands |
