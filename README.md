@@ -138,12 +138,12 @@ no figure).
 | extraction (`signoff extract`, the library's cells and `sg13g2_buf_1`) | 0.10 |
 | characterisation (2 corners: 12 ngspice runs, 100 transients, 2 workers) | 0.31 |
 | Liberty and Verilog | 0.01 |
-| unit tests (`pytest`, 140 tests: 13 KLayout and about 20 ngspice runs) | 0.93 |
-| `signoff run`, with the spec benches and 2 planted faults | 0.81 |
+| unit tests (`pytest`, 150 tests: 13 KLayout, about 20 ngspice and 2 OpenROAD runs) | 1.04 |
+| `signoff run`, with the spec benches, the routed block's DRC and LVS, and 4 planted faults | 1.56 |
 | datasheet benches (PRBS, toggle-rate bisection, cross-checks, the kit cell) | 0.66 |
-| routed block (ORFS, 4 MCML and 3 kit cells, and the own net check) | ROUTED_MIN |
+| routed block (ORFS on 2 cores, 4 MCML and 3 kit cells) and the own net check | 1.90 |
 | own DRC decks | not built |
-| whole `.ci/run` on a clean clone | 3.09 |
+| whole `.ci/run` on a clean clone | 6.16 |
 
 Not in CI: the swing study (`study/swing/run.sh`, 0.59 min) and the review probes
 (`benches/review/run.sh`), both reported in their documents.
