@@ -67,7 +67,7 @@ verilog: lib
 # The routed block: OpenROAD-flow-scripts on a copy of the kit's platform outside FLOW_HOME,
 # with the library's LEF, Liberty and GDS added (block/config.mk). Always run afresh: it takes
 # the layouts as now drawn.
-FLOW_HOME ?= /opt/orfs/flow
+FLOW_HOME ?= $(error FLOW_HOME is not set: the OpenROAD-flow-scripts flow folder)
 BLOCK_DB := build/block/results/ihp-sg13g2/ensteer_block/base/6_final.odb
 OPENROAD ?= openroad
 block: gds lef lib

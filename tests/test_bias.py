@@ -36,7 +36,7 @@ def row(name):
         return next(r for r in tomllib.load(f)["spec"] if r["name"] == name)
 
 
-# DR-6, by hand: P = VDD x I_tail = 1.2 V x 100 uA = 120 uW for the _1 reference current.
+# DR-6, computed here: P = VDD x I_tail = 1.2 V x 100 uA = 120 uW for the _1 reference current.
 # The replica gives the cell about 94 uA at tt, so the cell's own power lies within 10 % of
 # that figure; the fixture on the cell's supply would add its 100 uA reference and its replica's
 # ~94 uA, about three times the figure.

@@ -93,7 +93,7 @@ def test_main_on_unreadable_netlist_fails(monkeypatch, tmp_path, capsys):
 
 
 # Against a hand calculation: a stand-in cell whose branch currents are set by ideal sinks,
-# 90 uA on the branch the function turns ON and 10 uA on the other. By hand the ratio is
+# 90 uA on the branch the function turns ON and 10 uA on the other. Computed here, the ratio is
 # 90 / (90 + 10) = 0.9 in both states; a bench that took the wrong branch would print 0.1.
 SINKS = LOADS + ("\nBon Y_N VSS I = v(A) > v(A_N) ? 90u : 10u"
                  "\nBoff Y VSS I = v(A) > v(A_N) ? 10u : 90u")

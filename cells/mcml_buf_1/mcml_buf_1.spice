@@ -1,5 +1,5 @@
-* mcml_buf_1: MCML buffer, the study's Fig. 1(b) (Section III-B). Written by hand from the
-* circuit, never extracted from the layout; sizes agree with layout/sizes.csv.
+* mcml_buf_1: MCML buffer, the study's Fig. 1(b) (Section III-B). Written from the circuit,
+* never extracted from the layout; sizes agree with layout/sizes.csv.
 * Y = A, Y_N = !A for complementary inputs at MCML levels (1 = VDD, 0 = VDD - Vswing).
 * The tail is one device here; the layout splits it into two halves of one finger.
 .subckt mcml_buf_1 A A_N Y Y_N VBN VBP VDD VSS
