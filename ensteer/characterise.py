@@ -50,11 +50,10 @@ def levels(vdd, path=ROOT / "benches/levels.spice"):
 
 
 def subckt_ports(netlist, name):
-    for ln in Path(netlist).read_text().splitlines():
-        w = ln.split()
-        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == name:
-            return w[2:]
-    raise CharError(f"{netlist}: no .subckt {name}")
+    try:
+        return ngspice.subckt(Path(netlist).read_text(), name)[0]
+    except ngspice.SpiceError as e:
+        raise CharError(f"{netlist}: {e}") from None
 
 
 def _header(corner, netlist):

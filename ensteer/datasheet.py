@@ -212,15 +212,16 @@ def kit_delay(cell, work, load_pf=LOAD_PF, slew_ns=SLEW_NS):
     return res["rise"], res["fall"]
 
 
-def lone_load(corner, work):
-    """(mirror current to the deepest stack in A, lone load drop in V at that current)."""
+def lone_load(name, corner, work):
+    """(mirror current to the deepest stack in A, lone load drop in V at that current): one of
+    the cell's load devices (its schematic's XML) alone, gate on the fixture's VBP."""
     sizes = {}
-    for ln in (ROOT / "cells/mcml_buf_1/mcml_buf_1.spice").read_text().splitlines():
+    for ln in (ROOT / f"cells/{name}/{name}.spice").read_text().splitlines():
         w = ln.split()
         if w and w[0] == "XML":
             sizes = dict(x.split("=") for x in w[6:])
     if not sizes:
-        raise SheetError("no load device XML in the buffer's schematic")
+        raise SheetError(f"no load device XML in the schematic of {name}")
     d = f"* lone load\n" + ngspice.header(corner)
     d += f".include {(ROOT / 'benches/refbias.spice').resolve()}\n"
     d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
@@ -233,8 +234,8 @@ def lone_load(corner, work):
     return f["irep"][0], f["drop"][0]
 
 
-def mirror_ratio():
-    """W/L of the buffer's tail over W/L of the fixture's diode (one reference)."""
+def mirror_ratio(name):
+    """W/L of the cell's tail (its schematic's XMT) over W/L of the fixture's diode."""
     def wl(path, dev):
         for ln in Path(path).read_text().splitlines():
             w = ln.split()
@@ -242,7 +243,7 @@ def mirror_ratio():
                 p = dict(x.split("=") for x in w[6:] if "=" in x)
                 return _si(p["w"]) / _si(p["l"])
         raise SheetError(f"no device {dev} in {path}")
-    return wl(ROOT / "cells/mcml_buf_1/mcml_buf_1.spice", "XMT") / wl(
+    return wl(ROOT / f"cells/{name}/{name}.spice", "XMT") / wl(
         ROOT / "benches/refbias.spice", "xmr")
 
 
@@ -341,15 +342,15 @@ def make(name, out_dir, work_dir):
         if cname == CHECK_CORNER:
             tau = (sr + sf) / 2 * 1e-9 / math.log(4)
             f_model = 1 / (4 * tau * math.atanh(0.9))
-            i_rep, drop = lone_load(corner, work / "lone")
-            i_mirror = mirror_ratio() * IREF
+            i_rep, drop = lone_load(name, corner, work / "lone")
+            i_mirror = mirror_ratio(name) * IREF
             e_hand = corner["vdd"] * i_tail / BIT_RATE
             checks = [
                 ("swing", f"{spec[('swing', cname)]:.3f} V",
                  f"lone load at the fixture's VBP carrying the mirror's {i_rep * 1e6:.1f} uA: "
                  f"drop {drop:.3f} V", 0.20, within(spec[("swing", cname)], drop, 0.20)),
                 ("tail current", f"{i_tail * 1e6:.1f} uA",
-                 f"mirror ratio {mirror_ratio():.4f} x 100 uA = {i_mirror * 1e6:.1f} uA", 0.05,
+                 f"mirror ratio {mirror_ratio(name):.4f} x 100 uA = {i_mirror * 1e6:.1f} uA", 0.05,
                  within(i_tail, i_mirror, 0.05)),
                 ("energy per bit", f"{e_bit * 1e15:.1f} fJ",
                  f"VDD x I / bit rate = {e_hand * 1e15:.1f} fJ", 0.05, within(e_bit, e_hand, 0.05)),

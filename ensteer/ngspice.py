@@ -55,6 +55,32 @@ def run(deck_text, workdir, name="deck.sp", runs=1):
     return out
 
 
+def subckt(text, cell):
+    """(ports, device lines) of one .subckt in a netlist's text, continuation lines joined."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    start = None
+    for i, ln in enumerate(lines):
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
+            start = i
+            ports = w[2:]
+            break
+    if start is None:
+        raise SpiceError(f"no .subckt {cell} in the netlist")
+    body = []
+    for ln in lines[start + 1:]:
+        w = ln.split()
+        if w and w[0].lower() == ".ends":
+            return ports, body
+        body.append(ln)
+    raise SpiceError(f".subckt {cell} has no .ends")
+
+
 def figures(out, names):
     """{name: [values]} for each expected name, in print order. A figure line that does not
     read as a finite number, or a name printed nowhere, is an error."""

@@ -29,29 +29,11 @@ class RatioError(Exception):
 
 
 def subckt(text, cell):
-    """(ports, device lines) of one .subckt, continuation lines joined."""
-    lines = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    start = None
-    for i, ln in enumerate(lines):
-        w = ln.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
-            start = i
-            ports = w[2:]
-            break
-    if start is None:
-        raise RatioError(f"no .subckt {cell} in the netlist")
-    body = []
-    for ln in lines[start + 1:]:
-        w = ln.split()
-        if w and w[0].lower() == ".ends":
-            return ports, body
-        body.append(ln)
-    raise RatioError(f".subckt {cell} has no .ends")
+    """(ports, device lines) of one .subckt; see ngspice.subckt."""
+    try:
+        return ngspice.subckt(text, cell)
+    except ngspice.SpiceError as e:
+        raise RatioError(str(e)) from None
 
 
 def loads(body, outputs):

@@ -1,21 +1,15 @@
 #!/bin/sh
-# Runs the swing-study decks one at a time in a temporary copy of the tree, with the kit's
-# .spiceinit beside them (ngspice reads it from the working folder; the copy is never committed)
-# and prints each deck's figures: one line a sweep point, "sN key=value ...".
-# The copy of .spiceinit gets "set num_threads=1": this ngspice is built with OpenMP and would
-# otherwise load devices on two threads.
+# Runs the swing-study decks in a temporary copy of the tree (the .spiceinit copy is never
+# committed) and prints each deck's figures: one line a sweep point, "sN key=value ...".
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-: "${PDK_ROOT:?PDK_ROOT must point at the IHP-Open-PDK install}"
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
 mkdir -p "$tmp/study/swing" "$tmp/benches" "$tmp/cells/mcml_buf_1"
 cp "$root/benches/refbias.spice" "$tmp/benches/"
 cp "$root/cells/mcml_buf_1/mcml_buf_1.spice" "$tmp/cells/mcml_buf_1/"
 cp "$here"/*.sp "$here"/*.inc "$tmp/study/swing/"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$tmp/study/swing/"
-echo "set num_threads=1" >> "$tmp/study/swing/.spiceinit"
 cd "$tmp/study/swing"
 
 # The sizes the decks read from the files (the fixture and the cell), for the record
@@ -23,11 +17,7 @@ echo "# $(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -n 1), $(date -u +%Y
 grep -E '^x[a-z]+ ' ../../benches/refbias.spice | sed 's/^/# refbias: /'
 grep -E '^XM' ../../cells/mcml_buf_1/mcml_buf_1.spice | sed 's/^/# mcml_buf_1: /'
 
-for deck in s1_tail_load_tt.sp s1_tail_load_ss.sp s2_swing_tt.sp s2_swing_ss.sp \
-            s3_widths_ss.sp s4_and2_tt.sp s4_and2_ss.sp s5_tail_length_tt.sp \
-            s5_tail_length_ss.sp s6_levels_tt.sp s6_levels_ss.sp; do
-    echo "# $deck"
-    OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b "$deck" > "$deck.log" 2>&1 || { cat "$deck.log"; exit 1; }
-    if grep -q '^Error' "$deck.log"; then grep '^Error' "$deck.log"; exit 1; fi
-    grep -E '^s[0-9] ' "$deck.log"
-done
+"$root/benches/ngspice_batch.sh" "$tmp/study/swing" '^s[0-9] ' \
+    s1_tail_load_tt.sp s1_tail_load_ss.sp s2_swing_tt.sp s2_swing_ss.sp \
+    s3_widths_ss.sp s4_and2_tt.sp s4_and2_ss.sp s5_tail_length_tt.sp \
+    s5_tail_length_ss.sp s6_levels_tt.sp s6_levels_ss.sp

@@ -51,7 +51,7 @@ project's own `plan:` keys, and the gain start value not met, so no release is c
 Every MCML pin has the same levels: 1 near VDD, 0 near VDD - Vswing. The library's swing is
 **Vswing = 0.35 V at a 100 uA reference** (`_1`), set by V = I x R in the swing study
 ([docs/swing-study.md](docs/swing-study.md)): at 0.30 V the two-level AND2 steers only 0.938 of
-its tail at ss. The rows below are binding at both corners on the extracted netlist
+its tail at ss (swing study, section 4, run of 2026-12-19). The rows below are binding at both corners on the extracted netlist
 (`signoff/ensteer.toml`); inputs are driven at the weakest levels, the ones an output may give
 (second review, case 3), never at VDD and VDD - Vswing.
 
@@ -122,8 +122,8 @@ range at ss, is the lever.
 
 `mcml_buf_1` sizes (`layout/sizes.csv`, from the swing study): tail 2 x 0.96 / 0.53 um (two
 halves), pair 4 x 0.96 / 0.13 um each side, loads 4 x 0.58 / 0.13 um each side. The first
-drawing (pair 2 x 0.96 um, 5.28 um wide) steered only 0.946 of the tail at ss; the study's
-width sweep moved the pair to 3.84 um.
+drawing's pair (2 x 0.96 um, 5.28 um wide cell) steers only 0.956 of the tail at ss, against
+0.983 for 3.84 um (swing study, section 3, run of 2026-12-19), so the pair went to 3.84 um.
 
 ## CI time
 
