@@ -30,12 +30,12 @@ all: gds lef extract char lib verilog block
 gds:
 	@mkdir -p build/gds
 	@for c in $(CELL); do \
-	  $(KLAYOUT) -zz -r layout/gen.rb -rd cell=$$c -rd out=build/gds/$$c.gds || exit 1; \
+	  KLAYOUT=$(KLAYOUT) layout/gen.sh $$c build/gds/$$c.gds || exit 1; \
 	done
 
-build/gds/%.gds: layout/gen.rb layout/template.rb layout/devices.rb layout/sizes.csv $(wildcard layout/mcml_*.rb)
+build/gds/%.gds: layout/gen.sh layout/gen.rb layout/template.rb layout/devices.rb layout/sizes.csv $(wildcard layout/mcml_*.rb)
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/gen.rb -rd cell=$* -rd out=$@
+	KLAYOUT=$(KLAYOUT) layout/gen.sh $* $@
 
 lef: $(CELLS:%=build/lef/%.lef)
 

@@ -24,7 +24,9 @@ def generate(tmp_path, table, cell="mcml_buf_1", pcells=True):
     sizes.write_text(table)
     out = tmp_path / f"{cell}.gds"
     kit = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout" if pcells else str(tmp_path)
-    env = dict(os.environ, KLAYOUT_PATH=kit)
+    # Its own temporary folder, as layout/gen.sh gives the build: the kit's PCell library
+    # writes preprocessed code there under fixed names.
+    env = dict(os.environ, KLAYOUT_PATH=kit, TMPDIR=str(tmp_path))
     r = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/gen.rb"), "-rd", f"cell={cell}",
                         "-rd", f"out={out}", "-rd", f"sizes={sizes}"],
                        capture_output=True, text=True, env=env, timeout=120)
