@@ -143,7 +143,7 @@ no figure).
 | datasheet benches (PRBS, toggle-rate bisection, cross-checks, the kit cell) | 0.66 |
 | routed block (ORFS on 2 cores, 4 MCML and 3 kit cells) and the own net check | 1.90 |
 | own DRC decks | not built |
-| whole `.ci/run` on a clean clone | 6.16 |
+| whole `.ci/run` on a clean clone | 5.72 |
 
 Not in CI: the swing study (`study/swing/run.sh`, 0.59 min) and the review probes
 (`benches/review/run.sh`), both reported in their documents.
