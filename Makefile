@@ -38,14 +38,15 @@ CHAR := $(CORNERS:%=build/char/%/.done)
 LIB := $(CORNERS:%=build/lib/ensteer_mcml_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CDL := build/cdl/ensteer_mcml.cdl
+PATHS := build/paths/.done
 BLOCK := build/block/.done
 BLOCK_DB := build/block/results/ihp-sg13g2/ensteer_block/base/6_final.odb
 
-.PHONY: all gds lef extract char lib verilog cdl block block-link netcheck netcheck-link \
+.PHONY: all gds lef extract char lib verilog cdl paths block block-link netcheck netcheck-link \
         datasheet views test unit signoff clean
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(EXTRACTED) $(CHAR) $(LIB) $(VERILOG) $(CDL) $(BLOCK)
+all: $(GDS) $(LEF) $(EXTRACTED) $(CHAR) $(LIB) $(VERILOG) $(CDL) $(PATHS) $(BLOCK)
 
 # Layouts: `make gds` always redraws, so that a planted fault's patch reaches the GDS even
 # when a copied build folder looks newer.
@@ -100,6 +101,15 @@ cdl: $(CDL)
 $(CDL): $(foreach c,$(CELLS),cells/$(c)/$(c).spice) ensteer/cdl.py
 	@echo "== CDL ($$(date -u +%T))"
 	$(PYTHON) -m ensteer.cdl $(CELLS:%=--cell %) --out build/cdl
+
+# The path bench: OpenSTA with the committed Liberty against ngspice on chains of the
+# extracted cells, one corner a worker (ensteer/paths.py)
+paths: $(PATHS)
+$(PATHS): $(EXTRACTED) $(LIB) $(wildcard lib/*.lib) $(wildcard benches/paths/*) ensteer/paths.py \
+          benches/refbias.spice benches/levels.spice
+	@echo "== path bench ($$(date -u +%T))"
+	$(PYTHON) -m ensteer.paths $(CORNERS:%=--corner %) --out build/paths --jobs $(JOBS)
+	@touch $@
 
 # The routed block: OpenROAD-flow-scripts on a copy of the kit's platform outside FLOW_HOME,
 # with the library's LEF, Liberty and GDS added (block/config.mk); run afresh when any of

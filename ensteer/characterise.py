@@ -21,6 +21,12 @@ LOADS_PF = [0.001, 0.004, 0.008, 0.016, 0.032]
 RAMP_SHARE = 0.6      # a straight ramp's 20-80 % time over its full time
 LEAD_S = 40e-12       # time before the ramp's first half, so the run starts settled
 SETTLE_S = 2e-9       # after the ramp: several of the slowest output's time constants
+# Delay thresholds in % of each pin's own swing. The inputs of a pair cross at 50 %; the
+# outputs are taken at 54 %, the median level at which the two outputs cross over the
+# typical corner's grid, so that a chain's true and complement nets arrive together
+# (doc/path-study.md, section 3).
+INPUT_THRESHOLD_PCT = 50
+OUTPUT_THRESHOLD_PCT = 54
 TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
 
 
@@ -241,7 +247,7 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
                 ends = (state_levels[before][o], state_levels[after][o])
                 arc_levels = ends if o_rising else ends[::-1]
                 d = measure.delay(t, w["in"], w[o.lower()], (in_lo, in_hi), arc_levels,
-                                  rising_in, o_rising)
+                                  rising_in, o_rising, INPUT_THRESHOLD_PCT, OUTPUT_THRESHOLD_PCT)
                 sl = measure.slew(t, w[o.lower()], arc_levels, o_rising)
                 kind = "rise" if o_rising else "fall"
                 tab = tables[t_pin][o]
@@ -263,6 +269,7 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
         "input_levels": [in_lo, in_hi], "output_levels": out_levels,
         "state_levels": state_levels,
         "slews_ns": SLEWS_NS, "loads_pf": LOADS_PF,
+        "thresholds_pct": {"input": INPUT_THRESHOLD_PCT, "output": OUTPUT_THRESHOLD_PCT},
         "leakage_nw": {s: p * 1e9 for s, p in power.items()},
         "capacitance_pf": {p: sum(v) / len(v) * 1e12 for p, v in caps.items()},
         "bias_capacitance_pf": {b: fig[f"c_{b}"] * 1e12 for b in desc["bias"]},

@@ -40,6 +40,8 @@ VALUES        = "build/signoff/ensteer/spec/values.csv"
 SUPPLIES      = ("VDD", "VSS")
 
 # Spec rows of each cell in signoff/ensteer.toml, the buffer's under bare names
+# Rows of the whole library, which belong to no one cell's table
+LIBRARY_ROWS = ("path_error",)
 SPEC_PREFIX = {
     "mcml_buf_1":  "",
     "mcml_and2_1": "and2_",
@@ -351,16 +353,16 @@ def dc_transfer(cell, work, span=DC_SPAN, step=DC_STEP):
     return w["t"], w["vd"], w["vy"]
 
 
-def trip_offset(x, y, levels):
-    """The differential input at which an output crosses the middle of its two levels, with
-    the sense of its slope: (V, +1 rising with x or -1 falling)."""
+def trip_offset(x, y, levels, pct=50):
+    """The differential input at which an output crosses pct % of the way between its two
+    levels, with the sense of its slope: (V, +1 rising with x or -1 falling)."""
     lo, hi = levels
-    mid = (lo + hi) / 2
+    level = measure.share(lo, hi, pct)
     rising = y[-1] > y[0]
     try:
-        return measure.crossing(x, y, mid, rising, after=x[0]), 1 if rising else -1
+        return measure.crossing(x, y, level, rising, after=x[0]), 1 if rising else -1
     except measure.MeasureError:
-        raise SheetError(f"the DC sweep never crosses {mid:.4g} V, the middle of the "
+        raise SheetError(f"the DC sweep never crosses {level:.4g} V, {pct:g} % of the "
                          f"output's levels") from None
 
 
@@ -388,7 +390,8 @@ def slow_ramp(name, desc, corner, levels, work, slew_ns=SLOW_RAMP_NS):
         up = edge == "rise"
         o_up = up == (sense > 0)
         single[edge] = measure.delay(t, w["in"], w[o.lower()], (lo, hi),
-                                     (min(lv0, lv1), max(lv0, lv1)), up, o_up)
+                                     (min(lv0, lv1), max(lv0, lv1)), up, o_up,
+                                     ch.INPUT_THRESHOLD_PCT, ch.OUTPUT_THRESHOLD_PCT)
         vin = [a - b for a, b in zip(w["in"], w["in_n"])]
         vout = [a - b for a, b in zip(w[o.lower()], w[o_n.lower()])]
         diff[edge] = (measure.crossing(t, vout, 0.0, o_up, after=t[0])
@@ -631,12 +634,69 @@ def report_run(report):
     return r, f"{run} of {when:%Y-%m-%d} (verdict {verdict})"
 
 
-def spec_check(report):
-    """'pass', 'was not run' (a `signoff run --only` that left it out) or 'did not pass'."""
+def spec_check(report, rows=None):
+    """'pass', 'was not run' (a `signoff run --only` that left it out) or 'did not pass'. An
+    open check passes for a cell when every row of the cell's (`rows`) passed, the open items
+    lying on the pending list."""
     if "spec" in (report.get("not_run") or []) or "spec" not in report["checks"]:
         return "was not run"
-    status = str((report["checks"]["spec"] or {}).get("status", "")).lower()
-    return "pass" if status == "pass" else "did not pass"
+    check = report["checks"]["spec"] or {}
+    status = str(check.get("status", "")).lower()
+    if status == "pass":
+        return "pass"
+    if status != "open" or rows is None:
+        return "did not pass"
+    state = {}
+    for item in check.get("items") or []:
+        state.setdefault(item.get("name"), []).append(str(item.get("status", "")).lower())
+    own = [state.get(r) for r in rows]
+    return "pass" if all(s and set(s) == {"pass"} for s in own) else "did not pass"
+
+
+LEVERS = [("first_method", "straight ramps, output at 50 % (the first method)"),
+          ("output_52", "straight ramps, output at 52 %"),
+          ("output_54", "straight ramps, output at 54 % (taken)"),
+          ("output_56", "straight ramps, output at 56 %"),
+          ("shape_50", "the chain's edge shape, output at 50 %"),
+          ("shape_54", "the chain's edge shape, output at 54 %"),
+          ("output_54_receiver_caps", "output at 54 %, each input's receiver capacitance "
+                                      "(outside `arcs`' factor of 1.35)")]
+LEVER_RUNS = "study/paths/runs/levers_{corner}.txt"
+PATH_RUNS = "build/paths/{corner}/paths.json"
+PATH_LIMIT_PCT = 10
+
+
+def path_method(corners):
+    """{corner: {'levers': {tag: (least, greatest error %)}, 'crossing': median %,
+    'bench': (least, greatest, outside the limit, paths)}} from the path study's committed runs
+    and the path bench's run (make paths)."""
+    got = {}
+    for c in corners:
+        lever_file = ROOT / LEVER_RUNS.format(corner=c)
+        try:
+            text = lever_file.read_text()
+        except OSError as e:
+            raise SheetError(f"cannot read {lever_file}: {e}") from None
+        keys = ["output_crossing_median_pct"] + [f"{t}_error_{m}_pct" for t, _ in LEVERS
+                                                  for m in ("min", "max")]
+        try:
+            fig = {k: v[-1] for k, v in ngspice.figures(text, keys).items()}
+        except ngspice.SpiceError as e:
+            raise SheetError(f"{lever_file}: {e}") from None
+        bench_file = ROOT / PATH_RUNS.format(corner=c)
+        try:
+            rows = json.loads(bench_file.read_text())["rows"]
+            errors = [float(r["error_pct"]) for r in rows]
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            raise SheetError(f"cannot read the path bench's rows in {bench_file}: {e}") from None
+        if not errors:
+            raise SheetError(f"{bench_file}: no paths")
+        got[c] = {"levers": {t: (fig[f"{t}_error_min_pct"], fig[f"{t}_error_max_pct"])
+                             for t, _ in LEVERS},
+                  "crossing": fig["output_crossing_median_pct"],
+                  "bench": (min(errors), max(errors),
+                            sum(abs(e) > PATH_LIMIT_PCT for e in errors), len(errors))}
+    return got
 
 
 def check_inputs(report, report_path, paths):
@@ -691,6 +751,8 @@ def spec_rows(name, names):
     others = [p for c, p in SPEC_PREFIX.items() if c != name and p and p != prefix]
     got = {}
     for n in names:
+        if n in LIBRARY_ROWS:
+            continue
         if prefix and n.startswith(prefix):
             got[n[len(prefix):]] = n
         elif not prefix and not any(n.startswith(p) for p in others):
@@ -791,12 +853,12 @@ def mcml_corner(name, desc, cname, corner, spec, rows_of, work):
     # DC transfer, trip offset and the slow ramp
     x, vd, vy = dc_transfer(c, work / "transfer")
     lv = arc_levels(desc, levels, c.inp, o)
-    x0, _ = trip_offset(x, vy, lv)
+    x0, _ = trip_offset(x, vy, lv, ch.OUTPUT_THRESHOLD_PCT)
     y_bal = _sample(x, vy, 0.0)
     slow_rise, s_slew, s_load = lib_corner_entry(lib, name, o, c.inp, "cell_rise", when0, src)
     slow_fall, _, _ = lib_corner_entry(lib, name, o, c.inp, "cell_fall", when0, src)
     single, diff = slow_ramp(name, desc, corner, levels, work / "slow_ramp")
-    slow = dict(x0=x0, y_bal=y_bal, mid=sum(lv) / 2, lib_rise=slow_rise * 1e-9,
+    slow = dict(x0=x0, y_bal=y_bal, mid=measure.share(min(lv), max(lv), ch.OUTPUT_THRESHOLD_PCT), lib_rise=slow_rise * 1e-9,
                 lib_fall=slow_fall * 1e-9, lib_slew=s_slew, lib_load=s_load,
                 least=lib_least_delay(lib, name, src), rise=single["rise"],
                 fall=single["fall"], diff=diff)
@@ -893,12 +955,12 @@ def limits_of(items, full):
 def make(name, out_dir, work_dir, jobs=1):
     desc = cells.cell(name)
     report, run = report_run(ROOT / REPORT)
-    spec_state = spec_check(report)
-    if spec_state != "pass":
-        raise SheetError(f"{REPORT}: the signoff run's spec check {spec_state}; no datasheet "
-                         f"from it")
     spec = spec_lists(ROOT / VALUES)
     rows_of = spec_rows(name, [r for r, _ in spec])
+    spec_state = spec_check(report, list(rows_of.values()))
+    if spec_state != "pass":
+        raise SheetError(f"{REPORT}: the signoff run's spec check {spec_state} for {name}'s "
+                         f"rows; no datasheet from it")
     for bare in ("swing", "tail_current", "vbp", "gain"):
         if bare not in rows_of:
             raise SheetError(f"{VALUES}: no row {SPEC_PREFIX[name]}{bare} of {name}")
@@ -940,7 +1002,7 @@ def make(name, out_dir, work_dir, jobs=1):
                   Path(work_dir), arcs_failed,
                   [k for k, v in report["checks"].items()
                    if str((v or {}).get("status", "")).lower() == "fail"],
-                  pics, limits_of(items, rows_of["vbp"]))
+                  pics, limits_of(items, rows_of["vbp"]), path_method(list(corners)))
     out = out_dir / f"{name}.md"
     out.write_text(text)
     return out, checks, kit_rows
@@ -1024,7 +1086,8 @@ def _kb(size):
 
 
 def render(name, desc, run, rows, checks, kit, kit_rows, area, kit_area, spec_table, work_dir,
-           arcs_failed=None, failed_checks=(), pics=None, vbp_limits="not stated"):
+           arcs_failed=None, failed_checks=(), pics=None, vbp_limits="not stated",
+           paths_study=None):
     pairs = desc["pairs"]
     first, first_n = pairs[0]
     outs = list(desc["outputs"])
@@ -1329,17 +1392,17 @@ def render(name, desc, run, rows, checks, kit, kit_rows, area, kit_area, spec_ta
 
     early = "rise" if sl["x0"] < 0 else "fall"
     late = "fall" if early == "rise" else "rise"
-    L += _para("The characteriser takes a delay from 50 % of the input's swing to 50 % of the "
-               "output's swing, each between its own two levels, while "
-               f"{first} and {first_n} ramp together in opposite directions. The input's 50 % "
-               f"is therefore the instant {first} = {first_n}. The output's 50 % is not "
+    L += _para(f"The characteriser takes a delay from {ch.INPUT_THRESHOLD_PCT} % of the input's "
+               f"swing to {ch.OUTPUT_THRESHOLD_PCT} % of the output's swing, each between its "
+               f"own two levels, while {first} and {first_n} ramp together in opposite "
+               f"directions. The input's {ch.INPUT_THRESHOLD_PCT} % is therefore the instant "
+               f"{first} = {first_n}. The output's {ch.OUTPUT_THRESHOLD_PCT} % is not "
                f"reached at that instant. At {CHECK_CORNER} the DC sweep of section 1 puts "
                f"{out} at {sl['y_bal']:.3f} V when {first} = {first_n}, "
-               f"{(sl['y_bal'] - sl['mid']) * 1e3:.0f} mV above the middle of its levels, "
-               f"because the load drops {check['vdd'] - sl['y_bal']:.3f} V at half the tail "
-               "current, less than half its "
-               f"{check['vdd'] - check['levels'][out][0]:.3f} V drop at the whole. "
-               f"{out} therefore crosses its middle at {first} - {first_n} = "
+               f"{abs(sl['y_bal'] - sl['mid']) * 1e3:.0f} mV "
+               f"{'above' if sl['y_bal'] > sl['mid'] else 'below'} its "
+               f"{ch.OUTPUT_THRESHOLD_PCT} % level. "
+               f"{out} therefore crosses that level at {first} - {first_n} = "
                f"{sl['x0'] * 1e3:.1f} mV.",
                "On a slow ramp the output follows its DC curve, so its "
                f"{early} comes early and its {late} late, each by that offset over the ramp "
@@ -1352,7 +1415,8 @@ def render(name, desc, run, rows, checks, kit, kit_rows, area, kit_area, spec_ta
                f"load ({runs}/CORNER/slow_ramp/). The last row times the same run from "
                f"{first} - {first_n} = 0 to {out} - {out_n} = 0.")
     L += [head, rule]
-    line(f"{first} - {first_n} where {out} crosses its middle, DC sweep (mV)",
+    line(f"{first} - {first_n} where {out} crosses its {ch.OUTPUT_THRESHOLD_PCT} % level, "
+         "DC sweep (mV)",
          lambda r: f"{r['slow']['x0'] * 1e3:.1f}", lambda r: r, "transfer run")
     line(f"predicted shift at {lib_slew * 1e3:.0f} ps, offset / {rate(lib_slew):.3f} V/ns (ps)",
          lambda r: f"{abs(r['slow']['x0']) / rate(lib_slew) * 1e3:.1f}", lambda r: r,
@@ -1407,6 +1471,52 @@ def render(name, desc, run, rows, checks, kit, kit_rows, area, kit_area, spec_ta
                "section 7).",
                f"The table covers the first pair, {first} / {first_n}. The other pairs' arcs "
                "were not put through this analysis." if several else "")
+
+    # 8.3 how the arcs are taken
+    if paths_study:
+        L += ["### 8.3 How the arcs are taken", ""]
+        tt = paths_study.get(CHECK_CORNER) or next(iter(paths_study.values()))
+        L += _para("The characteriser drives both inputs of a pair with straight ramps in "
+                   "opposite directions, which cross at their middle, at each slew of the "
+                   "table and with each load on both outputs. Slews run from 20 to 80 % of a "
+                   f"pin's own swing. A delay runs from {ch.INPUT_THRESHOLD_PCT} % of the "
+                   "input's swing, the instant the pair crosses, to "
+                   f"{ch.OUTPUT_THRESHOLD_PCT} % of the output's swing. That is the median "
+                   f"level at which a cell's two outputs cross over the typical corner's grid "
+                   f"({tt['crossing']:.1f} % in the path study's run), so that the true and "
+                   "the complement net of a chain reach their thresholds at about one instant. "
+                   "An input's capacitance is its charge over its swing, the figure `arcs` "
+                   "holds within a factor of 1.35.")
+        L += _para("The plan names three levers for whole paths: symmetric output edges, a "
+                   "realistic driver waveform and arcs taken where the differential input "
+                   "crosses. The path bench (benches/paths, doc/path-study.md) times chains of "
+                   "buffers and AND2s with OpenSTA and with ngspice on the extracted cells. The "
+                   "table below gives the least and the greatest path error, OpenSTA against "
+                   "ngspice in % of ngspice, under each way of taking the arcs. The figures "
+                   "come from the path study's runs in study/paths/runs/.")
+        pcorners = list(paths_study)
+        L += ["| characterisation | " + " | ".join(pcorners) + " |",
+              "|---|" + "---|" * len(pcorners)]
+        for tag, label in LEVERS:
+            L.append(f"| {label} | " + " | ".join(
+                "{:+.1f} to {:+.1f} %".format(*paths_study[c]["levers"][tag]) for c in pcorners)
+                + " |")
+        L.append("")
+        bench = {c: paths_study[c]["bench"] for c in pcorners}
+        outside = sum(b[2] for b in bench.values())
+        total = sum(b[3] for b in bench.values())
+        L += _para(f"The output threshold at {ch.OUTPUT_THRESHOLD_PCT} % was taken. It narrows "
+                   "the error at every corner and keeps `arcs` passing. The chain's edge shape "
+                   "widens the error and was not taken. Symmetric output edges need a change "
+                   "of the load and were not tried. The receiver capacitance, the charge an "
+                   "input takes up to its threshold, explains most of what remains, but its "
+                   "values lie below the factor of 1.35 that `arcs` allows, so the Liberty "
+                   "keeps the charge over the swing.",
+                   "With the committed Liberty the path bench (make paths) gives "
+                   + ", ".join("{:+.1f} to {:+.1f} % at {}".format(b[0], b[1], c)
+                               for c, b in bench.items())
+                   + f". {outside} of its {total} paths lie outside -{PATH_LIMIT_PCT} to "
+                   f"+{PATH_LIMIT_PCT} %, OpenSTA being slow, and signoff/pending lists them.")
     return "\n".join(L)
 
 

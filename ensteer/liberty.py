@@ -141,6 +141,11 @@ def library_text(corner, datas, areas, sources):
             raise LibertyError(f"{d['cell']}: index grid differs from {d0['cell']}'s")
         if d["corner"] != corner:
             raise LibertyError(f"{d['cell']}: data of corner {d['corner']}, not {corner}")
+        if d.get("thresholds_pct") != d0.get("thresholds_pct"):
+            raise LibertyError(f"{d['cell']}: delay thresholds differ from {d0['cell']}'s")
+    th = d0.get("thresholds_pct")
+    if not th or set(th) != {"input", "output"}:
+        raise LibertyError(f"{d0['cell']}: the data gives no input and output thresholds")
     s1, s0 = d0["slews_ns"], d0["loads_pf"]
     name = f"{LIBRARY}_{corner}"
     head = [
@@ -155,8 +160,10 @@ def library_text(corner, datas, areas, sources):
         '  leakage_power_unit : "1nW";',
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
-        "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+        f"  input_threshold_pct_fall : {_num(th['input'])};",
+        f"  input_threshold_pct_rise : {_num(th['input'])};",
+        f"  output_threshold_pct_fall : {_num(th['output'])};",
+        f"  output_threshold_pct_rise : {_num(th['output'])};",
         "  slew_lower_threshold_pct_fall : 20;", "  slew_lower_threshold_pct_rise : 20;",
         "  slew_upper_threshold_pct_fall : 80;", "  slew_upper_threshold_pct_rise : 80;",
         "  slew_derate_from_library : 1;",

@@ -66,12 +66,12 @@ def share(lo, hi, pct):
     return lo + (hi - lo) * pct / 100.0
 
 
-def delay(t, vin, vout, in_levels, out_levels, in_rising, out_rising):
-    """50 % of the input's swing to 50 % of the output's swing."""
-    t_in = crossing(t, vin, share(*in_levels, 50), in_rising)
+def delay(t, vin, vout, in_levels, out_levels, in_rising, out_rising, in_pct=50, out_pct=50):
+    """in_pct of the input's swing to out_pct of the output's swing."""
+    t_in = crossing(t, vin, share(*in_levels, in_pct), in_rising)
     # The output may cross before the input's midpoint (a fast cell on a slow ramp), so its
     # crossing is looked for from the start of the run.
-    t_out = crossing(t, vout, share(*out_levels, 50), out_rising, after=t[0])
+    t_out = crossing(t, vout, share(*out_levels, out_pct), out_rising, after=t[0])
     return t_out - t_in
 
 

@@ -39,6 +39,7 @@ def char_data(name):
         "input_levels": [0.814, 1.161],
         "output_levels": {o: [0.757, 1.199] for o in desc["outputs"]},
         "slews_ns": [0.01, 0.07, 0.3], "loads_pf": [0.001, 0.008, 0.032],
+        "thresholds_pct": {"input": 50, "output": 54},
         # 110000, 111000, ... nW by state
         "leakage_nw": {s: 110000.0 + 1000.0 * k for k, s in enumerate(states)},
         "capacitance_pf": {p: round(0.011 + 0.0001 * k, 6) for k, p in enumerate(pins)},

@@ -116,6 +116,11 @@ def test_buffer_keeps_the_bare_rows():
         "swing": "swing", "tail_current": "tail_current", "gain": "gain"}
 
 
+def test_library_rows_belong_to_no_cell():
+    for cell in ("mcml_buf_1", "mcml_and2_1"):
+        assert "path_error" not in datasheet.spec_rows(cell, NAMES + ["path_error"])
+
+
 def test_and2_takes_its_prefixed_rows():
     assert datasheet.spec_rows("mcml_and2_1", NAMES) == {
         "swing": "and2_swing", "tail_current": "and2_tail_current", "gain": "and2_gain"}
@@ -390,6 +395,23 @@ def test_spec_check_not_run_or_failed(report, says):
     assert datasheet.spec_check(report) == says
 
 
+# An open spec check: the cell's own rows decide, whichever row of another is open.
+def open_spec(*items):
+    return {"checks": {"spec": {"status": "open", "items": [
+        {"name": n, "status": st} for n, st in items]}}, "not_run": []}
+
+
+@pytest.mark.parametrize("items, says", [
+    ((("swing", "pass"), ("path_error", "open")), "pass"),
+    ((("path_error", "open"), ("swing", "pass")), "pass"),
+    ((("swing", "open"), ("path_error", "pass")), "did not pass"),
+    ((("swing", "pass"), ("swing", "fail")), "did not pass"),
+    ((("path_error", "open"),), "did not pass"),
+])
+def test_spec_check_open_judges_the_cells_rows(items, says):
+    assert datasheet.spec_check(open_spec(*items), ["swing"]) == says
+
+
 def test_cut_report_names_its_file(tmp_path):
     whole = json.dumps({"version": "1.6c", "verdict": "PASS", "checks": {}})
     p = tmp_path / "report.json"
@@ -406,3 +428,24 @@ def test_cut_liberty_says_cut_short(tmp_path):
     with pytest.raises(SheetError, match=r"cut\.lib is cut short inside cell mcml_buf_1, pin Y"):
         datasheet.read_liberty(cut)
     assert datasheet.read_liberty(ROOT / "lib/ensteer_mcml_typ_1p20V_25C.lib") == whole
+
+
+# The method section's path figures: committed study runs and the path bench's run.
+def test_path_method_without_a_study_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "LEVER_RUNS", str(tmp_path / "levers_{corner}.txt"))
+    with pytest.raises(SheetError, match="cannot read"):
+        datasheet.path_method(["typ_1p20V_25C"])
+
+
+def test_path_method_with_a_garbled_study_run_fails(tmp_path, monkeypatch):
+    (tmp_path / "levers_typ_1p20V_25C.txt").write_text("output_crossing_median_pct = fifty\n")
+    monkeypatch.setattr(datasheet, "LEVER_RUNS", str(tmp_path / "levers_{corner}.txt"))
+    with pytest.raises(SheetError, match="not a number"):
+        datasheet.path_method(["typ_1p20V_25C"])
+
+
+def test_path_method_without_bench_rows_fails(tmp_path, monkeypatch):
+    (tmp_path / "paths.json").write_text(json.dumps({"corner": "typ_1p20V_25C"}))
+    monkeypatch.setattr(datasheet, "PATH_RUNS", str(tmp_path / "paths.json"))
+    with pytest.raises(SheetError, match="cannot read the path bench's rows"):
+        datasheet.path_method(["typ_1p20V_25C"])

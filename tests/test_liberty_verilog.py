@@ -187,6 +187,7 @@ def char_data(corner="typ_1p20V_25C"):
         "pairs": [["A", "A_N"]], "side_states": {"A": {}},
         "input_levels": [0.9, 1.17], "output_levels": {"Y": [0.885, 1.197], "Y_N": [0.885, 1.197]},
         "slews_ns": [0.01, 0.07, 0.3], "loads_pf": [0.001, 0.008, 0.032],
+        "thresholds_pct": {"input": 50, "output": 54},
         "leakage_nw": {"s1": 110500.0, "s0": 109500.0},
         "capacitance_pf": {"A": 0.0078, "A_N": 0.0079},
         "bias_capacitance_pf": {"VBN": 0.0122, "VBP": 0.0118},
@@ -276,3 +277,24 @@ def test_liberty_round_trip_through_arcs():
     assert got == [("A", "Y", 0.111, 0.211), ("A_N", "Y", 0.111, 0.211),
                    ("A", "Y_N", 0.711, 0.811), ("A_N", "Y_N", 0.711, 0.811)]
 
+
+
+# The delay thresholds: written from the data, and the same for every cell of a file
+def test_liberty_writes_the_data_thresholds():
+    text = lib_text()
+    assert "  input_threshold_pct_rise : 50;" in text
+    assert "  output_threshold_pct_fall : 54;" in text
+
+
+def test_liberty_refuses_cells_with_other_thresholds():
+    other = char_data()
+    other["thresholds_pct"] = {"input": 50, "output": 50}
+    with pytest.raises(LibertyError, match="delay thresholds differ"):
+        lib_text([char_data(), other])
+
+
+def test_liberty_refuses_data_without_thresholds():
+    data = char_data()
+    del data["thresholds_pct"]
+    with pytest.raises(LibertyError, match="no input and output thresholds"):
+        lib_text([data])

@@ -10,9 +10,9 @@ module mcml_buf_1 (A, A_N, Y, Y_N, VBN, VBP);
   assign Y = A & ~A_N;
   assign Y_N = A_N & ~A;
   specify
-    (A => Y) = (0.0590, 0.0611);
-    (A_N => Y) = (0.0590, 0.0611);
-    (A => Y_N) = (0.0590, 0.0611);
-    (A_N => Y_N) = (0.0590, 0.0611);
+    (A => Y) = (0.0648, 0.0566);
+    (A_N => Y) = (0.0648, 0.0566);
+    (A => Y_N) = (0.0648, 0.0566);
+    (A_N => Y_N) = (0.0648, 0.0566);
   endspecify
 endmodule

@@ -24,7 +24,7 @@ On a fresh machine of the project's kind (the `chip` image: KLayout, Magic, Netg
 
 | command | what it does |
 |---|---|
-| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets compare against (`build/extracted`), characterisation (`build/char`), Liberty at three corners (`build/lib`), Verilog with specify delays (`build/verilog`), the CDL (`build/cdl`), and the routed block (`build/block`) |
+| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets compare against (`build/extracted`), characterisation (`build/char`), Liberty at three corners (`build/lib`), Verilog with specify delays (`build/verilog`), the CDL (`build/cdl`), the path bench (`build/paths`) and the routed block (`build/block`) |
 | `make test` | `make`, then the unit tests (`pytest`), the own net check on the routed block, the whole `signoff run signoff/ensteer.toml` (printing the pending list first), then the datasheets (`build/datasheets`), which fail when a cross-check misses |
 
 `.ci/run` installs what these use (Debian's `make` if missing, `pip install -r requirements.txt`)
@@ -34,7 +34,12 @@ changed does nothing (0.01 s on this machine, 2026-12-20). It stops before build
 when `FLOW_HOME` holds no OpenROAD-flow-scripts. Smaller targets: `make gds CELL=mcml_buf_1`
 always redraws that layout and nothing downstream (the planted faults build with it; an empty
 `CELL=` is refused with a message); `make views` copies the built LEF, Liberty, Verilog, CDL and
-datasheets into the committed `lef/`, `lib/`, `verilog/`, `cdl/` and `doc/datasheets/`.
+datasheets into the committed `lef/`, `lib/`, `verilog/`, `cdl/` and `doc/datasheets/`;
+`make paths` runs the path bench (section "Whole paths" below) into `build/paths`.
+
+Each specify delay of `verilog/CELL.v` is its arc's cell_rise and cell_fall entry at input slew
+0.07 ns and load 0.008 pF in `lib/ensteer_mcml_typ_1p20V_25C.lib`, the middle point of the
+grid. `tests/test_verilog_specify.py` holds every delay of both models to that entry.
 
 ## Sign-off
 
@@ -165,6 +170,41 @@ The table below lists the planted faults (`[[fault]]`). The buffer's build with
 | the fixture's reference halved (`iref_half`) | `tests/faults/iref_half.patch` | `spec:tail_current` | 49.1 uA at ss against at least 90 |
 | a kit buffer on VBN in the routed block | `tests/faults/cmos_buffer_on_vbn.patch` | the own net check | "bias net VBN reaches sg13g2_buf_1" |
 | a kit buffer on an MCML net in the routed block | `tests/faults/cmos_buffer_on_mcml_net.patch` | the own net check | "MCML-level net reaches sg13g2_buf_1" |
+
+## Whole paths (step 6)
+
+The path bench times chains of library cells with OpenSTA and with ngspice and compares the two
+(Ensteer architecture, section 7). Each chain in `benches/paths/chain_*.v` starts at a library
+buffer driven by ideal ramps on `in_p` and `in_n` (30 ps, the weakest levels), so the first stage
+sees a real edge. `chain_buf` has three buffers, `chain_and` a buffer, an AND2 through A, an
+AND2 through B and a buffer, and `chain_crossed` inverting links, so that each rail runs on
+both. Every chain carries 2 fF and 8 fF on its last outputs. OpenSTA times each chain with the
+committed Liberty of the corner. ngspice runs the generated deck `benches/paths/chains.sp` on
+the extracted cells and the fixture. A path's delay runs from the rise or fall of `in_p` to
+`out_p` or `out_n`, by the Liberty's thresholds. `ensteer/paths.py` prints both delays, their
+ratio and the error in % of ngspice for each of the 24 paths of a corner. Signoff runs the same
+deck as the bench `paths`, and its row `path_error` holds every error within -10 to +10 % at
+every corner.
+
+The table below gives the path bench's errors with the committed Liberty, OpenSTA against
+ngspice (`make paths`, run of 2026-12-20).
+
+| chain | typ_1p20V_25C | slow_1p08V_125C | slow_rbcs_1p08V_125C |
+|---|---|---|---|
+| `chain_buf` | +14.5 to +14.7 % | +17.6 to +20.7 % | +13.0 to +13.9 % |
+| `chain_and` | +8.0 to +9.8 % | +11.0 to +15.0 % | +6.0 to +8.2 % |
+| `chain_crossed` | +13.5 to +15.7 % | +16.8 to +23.3 % | +11.5 to +13.3 % |
+| paths outside 10 % | 16 of 24 | 24 of 24 | 16 of 24 |
+
+OpenSTA is slow on every path. 56 of the 72 paths miss the row, and `signoff/pending` lists
+them. The path study ([doc/path-study.md](doc/path-study.md), runs in `study/paths/runs/`)
+tried the plan's levers by measurement. Delays taken at 54 % of the output's swing, the level
+at which a cell's two outputs cross, narrow the error by 4.5 to 11.7 points, and the
+characteriser now takes them so. The chain's own edge shape as the driver waveform widens
+it. Most of what remains comes from the inputs' charge: an input takes about two thirds of its
+charge before its own threshold, the rest when the stage behind it switches, while the Liberty
+carries the whole charge over the swing, the figure that `arcs` holds within a factor of 1.35.
+The datasheets' method section says how the arcs are taken.
 
 ## Template (requirement 1)
 
