@@ -8,6 +8,7 @@ require File.join(here, "devices.rb")
 require File.join(here, "parts.rb")
 require File.join(here, "mcml_buf.rb")
 require File.join(here, "mcml_ugate.rb")
+require File.join(here, "mcml_dlat.rb")
 
 module Ensteer
   # Device names of the kit that the generators draw
@@ -54,6 +55,7 @@ top = ly.create_cell(cell)
 case cell
 when /\Amcml_buf_\d+\z/ then Ensteer::McmlBuf.build(ly, top, sizes)
 when /\Amcml_and2_\d+\z/ then Ensteer::McmlUgate.build(ly, top, sizes)
+when /\Amcml_dlat_\d+\z/ then Ensteer::McmlDlat.build(ly, top, sizes)
 else raise "no generator for #{cell}"
 end
 Ensteer::Template.write(ly, top, out)

@@ -2,9 +2,10 @@
 # mcml_ugate.rb: MCML universal gate, the study's Fig. 1(c)
 # -----------------------------------------------------------------------------
 # The lower pair S / S_N steers the tail to the I1 pair or the I0 pair (Ensteer architecture,
-# section 2.4), wired as AND2 with S = B, I1 = A and I0 constant 0. The constant pair's
-# devices stay drawn with their gates on the rails, the Y_N side on VSS and the Y side on
-# VDD. s and sn join on two Metal2 straps inside the row, so the pins above them are short.
+# section 2.4). A wiring names the pins and draws the I0 pair's gates: as AND2 (S = B, I1 = A,
+# I0 constant 0) the constant pair's devices stay drawn with their gates on the rails, the Y_N
+# side on VSS and the Y side on VDD; mcml_dlat.rb gives the D-latch's. s and sn join on two
+# Metal2 straps inside the row, so the pins above them are short.
 module Ensteer
   module McmlUgate
     T = Ensteer::Template
@@ -12,13 +13,24 @@ module Ensteer
     P = Ensteer::Parts
 
     GAP_LC   = 600               # Activ gap between a side strip and the C strip
-    CONST_X  = 300               # constant gate contact beyond its strip's inner end
+    CONST_X  = 300               # I0 gate contact beyond its strip's inner end
     INPUT_X  = 300               # I1 gate contact beyond its strip's outer end
     S_Y      = 950               # s strap centre (Metal2)
     SN_Y     = 1360              # sn strap centre (Metal2)
     VBP_IN   = 250               # VBP pad centre inside the C strip's ends
 
-    def self.build(ly, top, sizes)
+    # AND2 wiring: pins of the I1 pair, the lower pair and the outputs, left side first
+    AND2_PINS = { i1: %w[A A_N], lower: %w[B B_N], out: %w[Y_N Y] }.freeze
+
+    # Constant pair: the Y_N side's gate to VSS, the Y side's to VDD, on Metal1
+    def self.inner_rails(top, ly, cl, cr, _yn_col, _y_col)
+      T.box(top, ly, :metal1, cl - 80, 0, cl + 80, P::APAD_Y[0])
+      T.box(top, ly, :metal1, cr - 80, P::APAD_Y[1], cr + 80, T::CELL_H)
+    end
+
+    # The I0 pair's gate contacts go to inner.call(top, ly, left contact x, right contact x,
+    # innermost Y_N column x, innermost Y column x).
+    def self.build(ly, top, sizes, pins = AND2_PINS, inner = method(:inner_rails))
       tail  = sizes.fetch("tail") { raise "sizes: no tail" }
       lower = sizes.fetch("lower") { raise "sizes: no lower" }
       pair  = sizes.fetch("pair") { raise "sizes: no pair" }
@@ -101,22 +113,25 @@ module Ensteer
       # Inputs: I1 contacts beyond the side strips' outer ends, the lower pair's beside its
       # outer gates
       pin_y = T::PIN_Y_SHORT
-      [[i1a, "A", l_left - INPUT_X, -1], [i1an, "A_N", r_right + INPUT_X, 1],
-       [lb, "B", lb.gate(0)[0] - 20, -1], [lbn, "B_N", lbn.gate(lbn.ng - 1)[1] + 20, 1]].each do |d, name, cx, side|
+      [[i1a, pins[:i1][0], l_left - INPUT_X, -1], [i1an, pins[:i1][1], r_right + INPUT_X, 1],
+       [lb, pins[:lower][0], lb.gate(0)[0] - 20, -1],
+       [lbn, pins[:lower][1], lbn.gate(lbn.ng - 1)[1] + 20, 1]].each do |d, name, cx, side|
         P.gate_bar(top, ly, d, cx, yn1)
         P.input_pin(top, ly, name, cx, xc, side, pin_y)
       end
 
-      # Constant pair: contacts beyond the side strips' inner ends, to VSS and VDD on Metal1
-      [[i0yn, l_right + CONST_X, 0, P::APAD_Y[0]], [i0y, r_left - CONST_X, P::APAD_Y[1], T::CELL_H]].each do |d, cx, y0, y1|
+      # I0 pair: contacts beyond the side strips' inner ends, joined as the wiring says
+      cl = l_right + CONST_X
+      cr = r_left - CONST_X
+      [[i0yn, cl], [i0y, cr]].each do |d, cx|
         P.gate_bar(top, ly, d, cx, yn1)
         T.box(top, ly, :metal1, cx - 145, P::APAD_Y[0], cx + 145, P::APAD_Y[1])
-        T.box(top, ly, :metal1, cx - 80, y0, cx + 80, y1)
       end
+      inner.call(top, ly, cl, cr, i0yn.diff_x(i0yn.ng), i0y.diff_x(0))
 
       # Outputs: side strips' even columns up to their load's drain strap; the pin on the
       # column nearest a track towards the strip's middle; the rppd joins on Metal2
-      [[lstrip, load_l, "Y_N", -1, :left], [rstrip, load_r, "Y", 1, :right]].each do |strip, pd, name, side, rside|
+      [[lstrip, load_l, pins[:out][0], -1, :left], [rstrip, load_r, pins[:out][1], 1, :right]].each do |strip, pd, name, side, rside|
         cols = strip.flat_map { |d| even.(d) }.uniq
         drains = P.output_strap(top, ly, cols, pd, yn1, yp0)
         mid = (strip.first.x0 + strip.last.x0 + strip.last.width) / 2

@@ -146,3 +146,27 @@ def test_no_shape_drawn_twice(tmp_path):
     for li in ly.layer_indexes():
         boxes = [str(s.box) for s in ly.top_cell().shapes(li).each() if s.is_box()]
         assert len(boxes) == len(set(boxes)), ly.get_info(li)
+
+
+# The D-latch: the universal gate with the latch's pins and its hold pair cross-coupled
+DLAT = AND2.replace("mcml_and2_1", "mcml_dlat_1")
+
+
+def test_dlat_table_draws_with_the_latch_pins(tmp_path):
+    import klayout.db as db
+    r, out = generate(tmp_path, DLAT, cell="mcml_dlat_1")
+    assert r.returncode == 0, r.stderr
+    assert "40.80 x 3.78 um" in r.stdout
+    ly = db.Layout()
+    ly.read(str(out))
+    labels = {s.text.string for li in ly.layer_indexes()
+              for s in ly.top_cell().shapes(li).each() if s.is_text()}
+    assert {"D", "D_N", "CLK", "CLK_N", "Q", "Q_N"} <= labels
+    assert not labels & {"A", "A_N", "B", "B_N", "Y", "Y_N"}
+
+
+def test_dlat_table_without_lower_pair_draws_nothing(tmp_path):
+    table = "".join(ln + "\n" for ln in DLAT.splitlines() if ",lower," not in ln)
+    r, out = generate(tmp_path, table, cell="mcml_dlat_1", pcells=False)
+    assert r.returncode != 0
+    assert "no lower" in r.stderr
