@@ -45,6 +45,7 @@ LIBRARY_ROWS = ("path_error",)
 SPEC_PREFIX = {
     "mcml_buf_1":  "",
     "mcml_and2_1": "and2_",
+    "mcml_dlat_1": "dlat_",
 }
 
 

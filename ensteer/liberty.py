@@ -74,7 +74,89 @@ def _check(data, desc):
                            f"expected {states}")
 
 
+LATCH_WHEN = {"t1": "D&!D_N&CLK&!CLK_N", "t0": "!D&D_N&CLK&!CLK_N",
+              "h1": "!CLK&CLK_N&Q&!Q_N", "h0": "!CLK&CLK_N&!Q&Q_N"}
+
+
+def latch_text(data, area):
+    """A D-latch transparent while CLK = 1: D to Q while open, CLK to Q as it opens, setup and
+    hold of D against the closing edge; D_N and CLK_N carry their partner's tables with the
+    senses and edges turned."""
+    name = data["cell"]
+    s1, s0 = data["slews_ns"], data["loads_pf"]
+    c1 = data["constraint_slews_ns"]
+    leak = data["leakage_nw"]
+    if sorted(leak) != sorted(LATCH_WHEN):
+        raise LibertyError(f"{name}: leakage of states {sorted(leak)}, expected "
+                           f"{sorted(LATCH_WHEN)}")
+    p = "    "
+    mean = sum(leak.values()) / len(leak)
+    out = [f"  cell ({name}) {{\n", f"{p}area : {_num(area)};\n",
+           f"{p}cell_leakage_power : {_num(mean)};\n"]
+    for state, when in LATCH_WHEN.items():
+        out.append(f'{p}leakage_power () {{\n{p}  value : {_num(leak[state])};\n'
+                   f'{p}  when : "{when}";\n{p}}}\n')
+    out.append(f'{p}latch (IQ, IQN) {{\n{p}  enable : "CLK&!CLK_N";\n'
+               f'{p}  data_in : "D&!D_N";\n{p}}}\n')
+
+    # Data pins with their setup and hold, clock and bias pins
+    cons = data["constraints"]
+    for pin, turned in (("D", False), ("D_N", True)):
+        c = data["capacitance_pf"][pin]
+        out.append(f"{p}pin ({pin}) {{\n{p}  direction : input;\n{p}  capacitance : {_num(c)};\n"
+                   f"{p}  rise_capacitance : {_num(c)};\n{p}  fall_capacitance : {_num(c)};\n")
+        for clock, edge in (("CLK", "falling"), ("CLK_N", "rising")):
+            for kind in ("setup", "hold"):
+                rise, fall = cons[kind]["rise"], cons[kind]["fall"]
+                if turned:
+                    rise, fall = fall, rise
+                out.append(f'{p}  timing () {{\n{p}    related_pin : "{clock}";\n'
+                           f"{p}    timing_type : {kind}_{edge};\n")
+                out.append(_table("rise_constraint", f"{LIBRARY}_constraint", c1, c1, rise,
+                                  p + "    "))
+                out.append(_table("fall_constraint", f"{LIBRARY}_constraint", c1, c1, fall,
+                                  p + "    "))
+                out.append(f"{p}  }}\n")
+        out.append(f"{p}}}\n")
+    for pin in ("CLK", "CLK_N"):
+        c = data["capacitance_pf"][pin]
+        out.append(f"{p}pin ({pin}) {{\n{p}  direction : input;\n{p}  capacitance : {_num(c)};\n"
+                   f"{p}  rise_capacitance : {_num(c)};\n{p}  fall_capacitance : {_num(c)};\n{p}}}\n")
+    for pin in ("VBN", "VBP"):
+        c = data["bias_capacitance_pf"][pin]
+        out.append(f"{p}pin ({pin}) {{\n{p}  direction : input;\n{p}  capacitance : {_num(c)};\n{p}}}\n")
+
+    # Outputs: D arcs while open, CLK arcs as it opens
+    for o, sense, function in (("Q", 1, "IQ"), ("Q_N", -1, "IQN")):
+        out.append(f"{p}pin ({o}) {{\n{p}  direction : output;\n{p}  function : \"{function}\";\n"
+                   f"{p}  max_capacitance : {_num(s0[-1])};\n")
+        arcs = [("D", "D", "positive_unate" if sense > 0 else "negative_unate", "combinational"),
+                ("D", "D_N", "negative_unate" if sense > 0 else "positive_unate", "combinational"),
+                ("CLK", "CLK", "non_unate", "rising_edge"),
+                ("CLK", "CLK_N", "non_unate", "falling_edge")]
+        for src, rel, unate, kind in arcs:
+            t = data["tables"][src][o]
+            when = f'{p}    when : "CLK&!CLK_N";\n' if kind == "combinational" else ""
+            out.append(f'{p}  timing () {{\n{p}    related_pin : "{rel}";\n'
+                       f"{p}    timing_sense : {unate};\n{p}    timing_type : {kind};\n" + when)
+            for tab in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                out.append(_table(tab, f"{LIBRARY}_delay", s1, s0, t[tab], p + "    "))
+            out.append(f"{p}  }}\n")
+        for src, rel, _, kind in arcs:
+            t = data["tables"][src][o]
+            when = f'{p}    when : "CLK&!CLK_N";\n' if kind == "combinational" else ""
+            out.append(f'{p}  internal_power () {{\n{p}    related_pin : "{rel}";\n' + when)
+            for tab, srcname in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+                out.append(_table(tab, f"{LIBRARY}_power", s1, s0, t[srcname], p + "    "))
+            out.append(f"{p}  }}\n")
+        out.append(f"{p}}}\n")
+    out.append("  }\n")
+    return "".join(out)
+
+
 def cell_text(data, area):
+    if data.get("kind") == "latch":
+        return latch_text(data, area)
     name = data["cell"]
     desc = cells.cell(name)
     _check(data, desc)
@@ -185,6 +267,16 @@ def library_text(corner, datas, areas, sources):
         f'    index_1 ("{", ".join(_num(v) for v in s1)}");',
         f'    index_2 ("{", ".join(_num(v) for v in s0)}");', "  }",
     ]
+    latches = [d for d in datas if d.get("kind") == "latch"]
+    if latches:
+        c1 = latches[0]["constraint_slews_ns"]
+        if any(d["constraint_slews_ns"] != c1 for d in latches):
+            raise LibertyError("the latches' constraint grids differ")
+        head += [f"  lu_table_template ({LIBRARY}_constraint) {{",
+                 "    variable_1 : constrained_pin_transition;",
+                 "    variable_2 : related_pin_transition;",
+                 f'    index_1 ("{", ".join(_num(v) for v in c1)}");',
+                 f'    index_2 ("{", ".join(_num(v) for v in c1)}");', "  }"]
     body = "".join(cell_text(d, areas[d["cell"]]) for d in datas)
     return "\n".join(head) + "\n" + body + "}\n"
 

@@ -1,0 +1,406 @@
+# -----------------------------------------------------------------------------
+# latch.py: the MCML D-latch characterised on its extracted netlist
+# -----------------------------------------------------------------------------
+"""The D-latch's arcs and constraints on its extracted netlist: D to Q while transparent,
+CLK to Q as it opens, and setup and hold of D against the closing edge of CLK."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ensteer import characterise as ch
+from ensteer import measure, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "mcml_dlat_1"
+DATA = ("D", "D_N")
+CLOCK = ("CLK", "CLK_N")
+OUTS = {"Q": 1, "Q_N": -1}
+BIAS = ("VBN", "VBP")
+# The D pair's arcs as the characteriser takes a combinational pair's, CLK at 1
+DESC = {"pairs": [DATA, CLOCK], "side_states": {"D": {"CLK": 1}}, "outputs": OUTS, "bias": BIAS}
+
+# Constraints: a 3 x 3 grid of D and CLK slews, each search a bisection of at most 6 steps
+# after its two bracket runs, every search of a step in one deck
+CONSTRAINT_SLEWS_NS = [0.03, 0.1, 0.3]
+CONSTRAINT_LOAD_PF = 0.008
+BISECT_STEPS = 6
+SETUP_BRACKET_PS = (-40.0, 120.0)
+HOLD_BRACKET_PS = (-120.0, 40.0)
+EDGE_S = 0.6e-9         # the closing edge's 50 % point
+AFTER_S = 0.9e-9        # run time after the closing edge
+SETTLED_SHARE = 0.8     # |Q - Q_N| over the swing that counts as a settled output
+
+
+class LatchError(Exception):
+    """A run failed, a search found no boundary, or a figure could not be measured."""
+
+
+def _states():
+    """(name, D level, CLK level, stored Q or None) of the static runs: transparent at either
+    D, and holding either Q with D at the other level."""
+    return [("t1", 1, 1, None), ("t0", 0, 1, None), ("h1", 0, 0, 1), ("h0", 1, 0, 0)]
+
+
+def _sources(tag, d, clk, lo, hi):
+    out = ""
+    for pin, v in (("d", d), ("d_n", 1 - d), ("clk", clk), ("clk_n", 1 - clk)):
+        out += f"v{pin}_{tag} {pin}_{tag} 0 {hi if v else lo}\n"
+    return out
+
+
+def _instance(ports, tag, vdd_node="vdd"):
+    nodes = []
+    for p in ports:
+        if p == "VDD":
+            nodes.append(vdd_node)
+        elif p == "VSS":
+            nodes.append("0")
+        elif p in BIAS:
+            nodes.append(f"{p.lower()}_b" if tag == "b" else p.lower())
+        else:
+            nodes.append(f"{p.lower()}_{tag}")
+    return f"x{tag} {' '.join(nodes)} {CELL}\n"
+
+
+# The held states come from a sequence, since ngspice's operating point settles a latch in
+# hold on the state that D drives whatever .nodeset says: transparent with D at the value to
+# hold, CLK falling at HOLD_AT_S, D flipping at FLIP_AT_S, both over 50 ps.
+HOLD_AT_S = 0.15e-9
+FLIP_AT_S = 0.35e-9
+SEQ_RAMP_S = 50e-12
+STATIC_STOP_S = 2e-9
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def _held_sources(tag, q, lo, hi, clk_rise=None):
+    """D holding q, CLK falling, D flipping, and CLK rising again at clk_rise = (start, time)."""
+    one, zero = (hi, lo) if q else (lo, hi)
+    clk = [(0, hi), (HOLD_AT_S, hi), (HOLD_AT_S + SEQ_RAMP_S, lo)]
+    if clk_rise:
+        clk += [(clk_rise[0], lo), (clk_rise[0] + clk_rise[1], hi)]
+    d = [(0, one), (FLIP_AT_S, one), (FLIP_AT_S + SEQ_RAMP_S, zero)]
+    flip = lambda pts: [(t, hi + lo - v) for t, v in pts]
+    return (f"vd_{tag} d_{tag} 0 {_pwl(d)}\nvd_n_{tag} d_n_{tag} 0 {_pwl(flip(d))}\n"
+            f"vclk_{tag} clk_{tag} 0 {_pwl(clk)}\nvclk_n_{tag} clk_n_{tag} 0 {_pwl(flip(clk))}\n")
+
+
+def static_deck(ports, corner, netlist):
+    """One copy a state on its own supply; the held states from the sequence, read at the end
+    of the run."""
+    vdd = corner["vdd"]
+    lo, hi = ch.levels(vdd)
+    d = f"* static {CELL}\n" + ch._header(corner, netlist)
+    d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    for tag, dv, cv, q in _states():
+        d += f"vvdd_{tag} vdd_{tag} 0 {{vdd}}\n"
+        d += _sources(tag, dv, cv, lo, hi) if q is None else _held_sources(tag, q, lo, hi)
+        d += _instance(ports, tag, f"vdd_{tag}")
+    # Bias pins through 0 V sources that carry an AC volt in turn: C = Im(I / V) / omega
+    for pin in BIAS:
+        d += f"vac_{pin.lower()} {pin.lower()}_b {pin.lower()} dc 0 ac 0\n"
+    d += "vvdd_b vdd_b 0 {vdd}\n" + _sources("b", 1, 1, lo, hi) + _instance(ports, "b", "vdd_b")
+    d += ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\n"
+    d += f"tran 5p {STATIC_STOP_S:.6g}\n"
+    for tag, *_ in _states():
+        for o in OUTS:
+            d += f'let x = v({o.lower()}_{tag})[length(time) - 1]\necho "v_{o}_{tag} = $&x"\n'
+        d += (f'let x = -{vdd} * i(vvdd_{tag})[length(time) - 1]\n'
+              f'echo "p_{tag} = $&x"\n')
+    for pin in BIAS:
+        for other in BIAS:
+            d += f"alter vac_{other.lower()} ac = {1 if other == pin else 0}\n"
+        d += (f"ac lin 1 100meg 100meg\nlet cr = abs(imag(i(vac_{pin.lower()}) / "
+              f"v({pin.lower()}_b)) / (2 * pi * 100e6))\necho \"c_{pin} = $&cr\"\n")
+    d += ".endc\n.end\n"
+    return d
+
+
+def clock_deck(ports, corner, netlist, slew_ns, tag):
+    """CLK rising (CLK_N falling) at one slew into every load, after the latch has held Q at 0
+    with D at 1, then at 1 with D at 0."""
+    vdd = corner["vdd"]
+    lo, hi = ch.levels(vdd)
+    dur = slew_ns * 1e-9 / ch.RAMP_SHARE
+    start = FLIP_AT_S + SEQ_RAMP_S + 0.25e-9
+    tstep = 10e-12 + dur / 100
+    tstop = start + dur + ch.SETTLE_S
+    d = f"* clock {CELL} slew {slew_ns} ns\n" + ch._header(corner, netlist)
+    d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    d += _held_sources("x", 0, lo, hi, (start, dur)) + _instance(ports, "x")
+    for o in OUTS:
+        d += f"cload_{o.lower()} {o.lower()}_x 0 1f\n"
+    d += ch.TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
+    files = []
+    for c in ch.LOADS_PF:
+        for data in (1, 0):
+            srcs = _held_sources("x", 1 - data, lo, hi, (start, dur))
+            for ln in srcs.splitlines():
+                name, _, _, shape = ln.split(None, 3)
+                d += f"alter @{name}[pwl] = [ {shape[4:-1]} ]\n"
+            for o in OUTS:
+                d += f"alter cload_{o.lower()} = {c * 1e-12:.6g}\n"
+            d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
+            f = f"{tag}_{c}_d{data}.txt"
+            files.append((c, data, f))
+            d += (f"wrdata {f} v(clk_x) v(clk_n_x) v(q_x) v(q_n_x) i(vclk_x) i(vclk_n_x) "
+                  f"i(vvdd)\ndestroy all\n")
+    d += ".endc\n.end\n"
+    return d, files, dict(start=start, dur=dur)
+
+
+def searches(kind):
+    """Every constraint search of a kind: (D edge, D slew, CLK slew)."""
+    return [(edge, sd, sc) for edge in ("rise", "fall") for sd in CONSTRAINT_SLEWS_NS
+            for sc in CONSTRAINT_SLEWS_NS]
+
+
+def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None):
+    """One copy of the latch a search (those `picked`, or all), each with D moved at its
+    offset from the closing edge: before it by the setup, after it by the hold."""
+    vdd = corner["vdd"]
+    lo, hi = ch.levels(vdd)
+    d = f"* {kind} {CELL}\n" + ch._header(corner, netlist)
+    d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    vec = []
+    for k, ((edge, sd, sc), off) in enumerate(zip(searches(kind), offsets_ps)):
+        if picked is not None and k not in picked:
+            continue
+        tag = f"k{k}"
+        cdur = sc * 1e-9 / ch.RAMP_SHARE
+        ddur = sd * 1e-9 / ch.RAMP_SHARE
+        t_d = EDGE_S - off * 1e-12 if kind == "setup" else EDGE_S + off * 1e-12
+        a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
+        for src, node, shape in (("vclk", "clk", ch.ramp(EDGE_S - cdur / 2, cdur, hi, lo)),
+                                 ("vclk_n", "clk_n", ch.ramp(EDGE_S - cdur / 2, cdur, lo, hi)),
+                                 ("vd", "d", ch.ramp(t_d - ddur / 2, ddur, a0, a1)),
+                                 ("vd_n", "d_n", ch.ramp(t_d - ddur / 2, ddur, a1, a0))):
+            d += f"{src}_{tag} {node}_{tag} 0 pwl({shape.strip('[] ')})\n"
+        d += _instance(ports, tag)
+        for o in OUTS:
+            d += f"c{o.lower()}_{tag} {o.lower()}_{tag} 0 {CONSTRAINT_LOAD_PF * 1e-12:.6g}\n"
+        vec += [f"v(q_{tag})", f"v(q_n_{tag})"]
+    d += ch.TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
+    d += f"tran 5p {EDGE_S + AFTER_S:.6g}\nwrdata constraints.txt {' '.join(vec)}\n.endc\n.end\n"
+    return d
+
+
+def judge(t, q, qn, kind, edge, swing):
+    """A search's run passes when the latch holds what it should at the end, settled, and for
+    hold never passes through the other value on the way."""
+    new_q = 1 if edge == "rise" else 0
+    want = new_q if kind == "setup" else 1 - new_q
+    diff = [(a - b) * (1 if want else -1) for a, b in zip(q, qn)]
+    if diff[-1] < SETTLED_SHARE * swing:
+        return False
+    if kind == "hold":
+        k0 = next((k for k, x in enumerate(t) if x >= EDGE_S), None)
+        if k0 is None or min(diff[k0:]) < 0:
+            return False
+    return True
+
+
+def bisect(run, bracket, n, steps=BISECT_STEPS):
+    """[(failing, passing offset)] of n searches after the two bracket runs and `steps`
+    halvings; run(offsets) gives a pass flag per search."""
+    lo, hi = [bracket[0]] * n, [bracket[1]] * n
+    ok_hi, ok_lo = run(hi), run(lo)
+    bad = [k for k in range(n) if not ok_hi[k] or ok_lo[k]]
+    if bad:
+        raise LatchError(f"the bracket {bracket} ps does not hold {len(bad)} of {n} "
+                         f"boundaries (the first is search {bad[0]})")
+    for _ in range(steps):
+        mid = [(a + b) / 2 for a, b in zip(lo, hi)]
+        ok = run(mid)
+        lo = [m if not o else a for a, m, o in zip(lo, mid, ok)]
+        hi = [m if o else b for b, m, o in zip(hi, mid, ok)]
+    return list(zip(lo, hi))
+
+
+def constraints(ports, corner, netlist, work, jobs=1):
+    """({kind: {D edge: 3 x 3 rows, D slew by CLK slew, in ns}}, ngspice runs). Each entry is
+    the passing end of its search's last interval. A step's searches are shared out over
+    `jobs` decks that run side by side."""
+    lo, hi = ch.levels(corner["vdd"])
+    count = [0]
+    tables = {}
+    for kind, bracket in (("setup", SETUP_BRACKET_PS), ("hold", HOLD_BRACKET_PS)):
+        kinds = searches(kind)
+        parts = [list(range(len(kinds)))[j::max(1, jobs)] for j in range(max(1, jobs))]
+
+        def part(args, kind=kind, kinds=kinds):
+            step, j, offsets = args
+            folder = Path(work) / f"{kind}_{step}_{j}"
+            ngspice.run(constraint_deck(ports, corner, netlist, kind, offsets, parts[j]),
+                        folder, f"{kind}.sp")
+            names = [f"{o}{k}" for k in parts[j] for o in ("q", "qn")]
+            w = measure.read_wrdata(folder / "constraints.txt", names)
+            return {k: judge(w["t"], w[f"q{k}"], w[f"qn{k}"], kind, kinds[k][0], hi - lo)
+                    for k in parts[j]}
+
+        def run(offsets, kind=kind):
+            count[0] += 1
+            got = {}
+            with ThreadPoolExecutor(max_workers=len(parts)) as ex:
+                for res in ex.map(part, [(count[0], j, offsets) for j in range(len(parts))]):
+                    got.update(res)
+            return [got[k] for k in range(len(kinds))]
+
+        found = bisect(run, bracket, len(kinds))
+        tables[kind] = {edge: [[found[kinds.index((edge, sd, sc))][1] / 1000
+                                for sc in CONSTRAINT_SLEWS_NS] for sd in CONSTRAINT_SLEWS_NS]
+                        for edge in ("rise", "fall")}
+    return tables, count[0]
+
+
+def _edge_energy(t, ivdd, vdd, p_before, p_after, t_mid, t_from):
+    """Supply energy from t_from to the run's end beyond the static power of the states
+    before and after t_mid."""
+    e = measure.integrate(t, [-vdd * i for i in ivdd], t_from, t[-1])
+    return e - p_before * (t_mid - t_from) - p_after * (t[-1] - t_mid)
+
+
+def characterise(corner_name, outdir, jobs=1, netlist=None):
+    corner = ngspice.corner(corner_name)
+    netlist = Path(netlist or ROOT / f"build/extracted/{CELL}.spice")
+    if not netlist.is_file():
+        raise LatchError(f"no extracted netlist {netlist} (make extract)")
+    ports = ch.subckt_ports(netlist, CELL)
+    work = Path(outdir) / corner_name / CELL
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    in_lo, in_hi = ch.levels(vdd)
+
+    # Static run: levels and power of every state
+    out = ngspice.run(static_deck(ports, corner, netlist), work / "static", "static.sp")
+    keys = [f"v_{o}_{s}" for o in OUTS for s, *_ in _states()] + [f"p_{s}" for s, *_ in _states()]
+    keys += [f"c_{b}" for b in BIAS]
+    fig = {k: v[-1] for k, v in ngspice.figures(out, keys).items()}
+    levels = {s: {o: fig[f"v_{o}_{s}"] for o in OUTS} for s, *_ in _states()}
+    power = {s: fig[f"p_{s}"] for s, *_ in _states()}
+    for s, dv, cv, q in _states():
+        want = dv if q is None else q
+        if not (levels[s]["Q"] > levels[s]["Q_N"]) == bool(want):
+            raise LatchError(f"{corner_name}: state {s} gives Q {levels[s]['Q']:.3f} V and "
+                             f"Q_N {levels[s]['Q_N']:.3f} V, not Q = {want}")
+    out_lo = {o: max(lv[o] for lv in levels.values() if lv[o] < lv[[x for x in OUTS if x != o][0]])
+              for o in OUTS}
+    out_hi = {o: min(lv[o] for lv in levels.values() if lv[o] > lv[[x for x in OUTS if x != o][0]])
+              for o in OUTS}
+
+    # Timing runs: the D pair while transparent, CLK opening the latch
+    jobs_list = [("d", k) for k in range(len(ch.SLEWS_NS))] + [("clk", k) for k in range(len(ch.SLEWS_NS))]
+
+    def one(job):
+        kind, k = job
+        tag = f"{kind}_s{k}"
+        if kind == "d":
+            deck, files, tm = ch.timing_deck(CELL, ports, DESC, corner, netlist, DATA,
+                                             ch.SLEWS_NS[k], tag)
+        else:
+            deck, files, tm = clock_deck(ports, corner, netlist, ch.SLEWS_NS[k], tag)
+        ngspice.run(deck, work / f"{kind}_slew{k}", "timing.sp", runs=len(files))
+        return kind, k, files, tm
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        results = list(ex.map(one, jobs_list))
+    shape = lambda: [[None] * len(ch.LOADS_PF) for _ in ch.SLEWS_NS]
+    tabs = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
+            "fall_energy")
+    tables = {p: {o: {tab: shape() for tab in tabs} for o in OUTS} for p in ("D", "CLK")}
+    caps = {p: [] for p in DATA + CLOCK}
+    thr = (ch.INPUT_THRESHOLD_PCT, ch.OUTPUT_THRESHOLD_PCT)
+    for kind, k, files, tm in results:
+        for c, edge, f in files:
+            j = ch.LOADS_PF.index(c)
+            if kind == "d":
+                names = ["in", "in_n", "q", "q_n", "iin", "iin_n", "ivdd"]
+                rising_in = edge == "rise"
+                before, after = ("t0", "t1") if rising_in else ("t1", "t0")
+                pins = DATA
+                t_mid = tm["t0"] + tm["dur"] / 2
+                t_from = None
+            else:
+                names = ["in", "in_n", "q", "q_n", "iin", "iin_n", "ivdd"]
+                rising_in = True
+                data = edge
+                before, after = ("h0", "t1") if data else ("h1", "t0")
+                pins = CLOCK
+                t_mid = tm["start"] + tm["dur"] / 2
+                t_from = tm["start"] - 0.1e-9
+            w = measure.read_wrdata(work / f"{kind}_slew{k}" / f, names)
+            t = w["t"]
+            t0 = t[0] if t_from is None else t_from
+            for p, ivec in zip(pins, ("iin", "iin_n")):
+                q = measure.integrate(t, w[ivec], t0, t[-1])
+                caps[p].append(abs(q) / (in_hi - in_lo))
+            e_edge = _edge_energy(t, w["ivdd"], vdd, power[before], power[after], t_mid, t0)
+            q_rises = levels[after]["Q"] > levels[before]["Q"]
+            for o, sense in OUTS.items():
+                o_rising = q_rises == (sense > 0)
+                ends = sorted((levels[before][o], levels[after][o]))
+                after_t = t0 if kind == "clk" else t[0]
+                t_in = measure.crossing(t, w["in"], measure.share(in_lo, in_hi, thr[0]),
+                                        rising_in, after_t)
+                t_out = measure.crossing(t, w[o.lower()], measure.share(*ends, thr[1]),
+                                         o_rising, after_t)
+                sl = measure.slew(t, w[o.lower()], ends, o_rising, after=after_t)
+                kind_out = "rise" if o_rising else "fall"
+                tab = tables["D" if kind == "d" else "CLK"][o]
+                row = k
+                tab[f"cell_{kind_out}"][row][j] = (t_out - t_in) * 1e9
+                tab[f"{kind_out}_transition"][row][j] = sl * 1e9
+                e_int = e_edge - c * 1e-12 * vdd * vdd if o_rising else 0.0
+                tab[f"{kind_out}_energy"][row][j] = e_int * 1e12
+    for p in tables:
+        for o in tables[p]:
+            for name, rows in tables[p][o].items():
+                if any(v is None or not math.isfinite(v) for r in rows for v in r):
+                    raise LatchError(f"{corner_name}: {o} {name} from {p} has holes")
+
+    # Setup and hold of D against the closing edge
+    cons, cons_runs = constraints(ports, corner, netlist, work / "constraints", jobs)
+
+    data = {
+        "cell": CELL, "kind": "latch", "corner": corner_name, "vdd": vdd,
+        "temp": corner["temp"], "netlist": ch._shown(netlist),
+        "input_levels": [in_lo, in_hi],
+        "output_levels": {o: [out_lo[o], out_hi[o]] for o in OUTS},
+        "state_levels": levels, "slews_ns": ch.SLEWS_NS, "loads_pf": ch.LOADS_PF,
+        "thresholds_pct": {"input": ch.INPUT_THRESHOLD_PCT, "output": ch.OUTPUT_THRESHOLD_PCT},
+        "leakage_nw": {s: p * 1e9 for s, p in power.items()},
+        "capacitance_pf": {p: max(v) * 1e12 for p, v in caps.items()},
+        "bias_capacitance_pf": {b: fig[f"c_{b}"] * 1e12 for b in BIAS},
+        "tables": tables, "constraint_slews_ns": CONSTRAINT_SLEWS_NS,
+        "constraints": cons, "runs": 1 + len(jobs_list) + cons_runs,
+    }
+    path = Path(outdir) / corner_name / f"{CELL}.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", required=True, action="append")
+    ap.add_argument("--out", default="build/char")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--netlist", help=f"this netlist instead of build/extracted/{CELL}.spice")
+    a = ap.parse_args(argv)
+    try:
+        for c in a.corner:
+            print(f"wrote {characterise(c, a.out, a.jobs, a.netlist)}", flush=True)
+    except (LatchError, ch.CharError, measure.MeasureError, ngspice.SpiceError, KeyError) as e:
+        print(f"latch: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+# -----------------------------------------------------------------------------
+# test_latch.py: the latch characteriser's judge, search and Liberty
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from ensteer import latch, liberty
+from ensteer.latch import LatchError
+
+SWING = 0.45
+EDGE = latch.EDGE_S
+T = [k * 10e-12 for k in range(151)]
+
+
+def levels(q_after_edge, glitch=False):
+    """Q and Q_N: Q at 0 before the edge, then q_after_edge; a glitch crosses over for 50 ps."""
+    q, qn = [], []
+    for t in T:
+        v = 0 if t < EDGE else q_after_edge
+        if glitch and EDGE + 100e-12 <= t < EDGE + 150e-12:
+            v = 1 - v
+        q.append(0.75 + SWING * v)
+        qn.append(0.75 + SWING * (1 - v))
+    return q, qn
+
+
+# 1. judge
+def test_setup_passes_when_the_new_value_is_held():
+    assert latch.judge(T, *levels(1), "setup", "rise", SWING)
+    assert not latch.judge(T, *levels(0), "setup", "rise", SWING)
+
+
+def test_hold_fails_on_a_glitch_through_the_other_value():
+    assert latch.judge(T, *levels(0), "hold", "rise", SWING)
+    assert not latch.judge(T, *levels(0, glitch=True), "hold", "rise", SWING)
+
+
+def test_an_output_just_short_of_settled_fails():
+    q, qn = levels(1)
+    short = latch.SETTLED_SHARE * SWING * 0.99
+    q[-1], qn[-1] = 0.75 + SWING / 2 + short / 2, 0.75 + SWING / 2 - short / 2
+    assert not latch.judge(T, q, qn, "setup", "rise", SWING)
+    q[-1], qn[-1] = 0.75 + SWING, 0.75
+    assert latch.judge(T, q, qn, "setup", "rise", SWING)
+
+
+# 2. bisection
+def boundary_run(bounds):
+    """A run function whose searches pass at or above their boundaries."""
+    def run(offsets):
+        return [o >= b for o, b in zip(offsets, bounds)]
+    return run
+
+
+@pytest.mark.parametrize("bounds", [[10.0, 70.0], [70.0, 10.0]])
+def test_bisection_closes_on_each_boundary_in_either_order(bounds):
+    found = latch.bisect(boundary_run(bounds), (-40.0, 120.0), 2, steps=6)
+    for (lo, hi), b in zip(found, bounds):
+        assert lo < b <= hi
+        assert hi - lo == pytest.approx(160.0 / 64)
+
+
+def test_bisection_counts_its_runs():
+    calls = []
+
+    def run(offsets):
+        calls.append(list(offsets))
+        return [o >= 5.0 for o in offsets]
+    latch.bisect(run, (-40.0, 120.0), 1, steps=6)
+    assert len(calls) == 2 + 6
+
+
+def test_a_bracket_that_misses_the_boundary_fails():
+    with pytest.raises(LatchError, match="does not hold 1 of 2"):
+        latch.bisect(boundary_run([10.0, 130.0]), (-40.0, 120.0), 2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(LatchError, match="no extracted netlist"):
+        latch.characterise("typ_1p20V_25C", tmp_path, netlist=tmp_path / "none.spice")
+
+
+# 3. Liberty
+def latch_data():
+    grid = [[0.1 * (i + 1) + 0.01 * j for j in range(3)] for i in range(3)]
+    table = {n: [[0.05] * 3 for _ in range(3)] for n in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
+              "fall_energy")}
+    return {
+        "cell": "mcml_dlat_1", "kind": "latch", "corner": "typ_1p20V_25C", "vdd": 1.2, "temp": 25,
+        "slews_ns": [0.01, 0.07, 0.3], "loads_pf": [0.001, 0.008, 0.032],
+        "thresholds_pct": {"input": 50, "output": 54},
+        "leakage_nw": {"t1": 1.0, "t0": 1.0, "h1": 2.0, "h0": 2.0},
+        "capacitance_pf": {"D": 0.015, "D_N": 0.015, "CLK": 0.013, "CLK_N": 0.013},
+        "bias_capacitance_pf": {"VBN": 0.02, "VBP": 0.02},
+        "tables": {"D": {"Q": table, "Q_N": table}, "CLK": {"Q": table, "Q_N": table}},
+        "constraint_slews_ns": [0.03, 0.1, 0.3],
+        "constraints": {"setup": {"rise": grid, "fall": [[-x for x in r] for r in grid]},
+                        "hold": {"rise": grid, "fall": grid}},
+    }
+
+
+def test_latch_liberty_has_the_latch_group_and_turned_constraints():
+    text = liberty.library_text("typ_1p20V_25C", [latch_data()], {"mcml_dlat_1": 154.2}, ["x"])
+    assert 'latch (IQ, IQN) {\n      enable : "CLK&!CLK_N";\n      data_in : "D&!D_N";' in text
+    d_pin = text[text.index("pin (D) {"):text.index("pin (D_N) {")]
+    dn_pin = text[text.index("pin (D_N) {"):text.index("pin (CLK) {")]
+    # D's setup rise constraint is D_N's fall constraint: the first row starts at 0.1 in one
+    # and -0.1 in the other.
+    assert "timing_type : setup_falling;" in d_pin and "timing_type : hold_rising;" in d_pin
+    setup_d = d_pin[d_pin.index("setup_falling"):]
+    setup_dn = dn_pin[dn_pin.index("setup_falling"):]
+    assert setup_d.index('"0.1, 0.11, 0.12"') < setup_d.index('"-0.1, -0.11, -0.12"')
+    assert setup_dn.index('"-0.1, -0.11, -0.12"') < setup_dn.index('"0.1, 0.11, 0.12"')
+    assert "lu_table_template (ensteer_mcml_constraint)" in text
+
+
+def test_latch_liberty_refuses_missing_states():
+    data = latch_data()
+    del data["leakage_nw"]["h0"]
+    with pytest.raises(liberty.LibertyError, match="leakage of states"):
+        liberty.library_text("typ_1p20V_25C", [data], {"mcml_dlat_1": 154.2}, ["x"])

@@ -51,14 +51,15 @@ includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (m
 rsync command that `signoff help project` gives); `signoff run` compares the two when the
 shared folder lies beside the checkout, and reports `lock` as N/A without it.
 
-Run of 2026-12-20 (`signoff run` on the tree of commit "Datasheets a user can read", the
-shared folder beside it): **SIGNOFF OPEN**. Thirteen checks pass (`goals` has nothing to
-judge): `lock`, `drc`, `abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`,
-`routed`, `logic`, `liberty`, `spec` (14 rows at three corners), `rebuilt` (two LEF, three
-Liberty files, two Verilog models, the CDL) and `faults` (5 planted faults caught). `arcs`
-passes 331 of its 336 items; the other 5 are the AND2's energy items, open on the pending list
-with a `tool:` reason (what was seen, and the project's own check that stands in:
-`tests/test_energy.py`). The buffer alone was signed off with SIGNOFF PASS in the run of
+Run of 2026-12-20 (`signoff run` in `.ci/run` on a clean clone of commit "Path bench: OpenSTA
+against ngspice on chains...", the shared folder beside it): **SIGNOFF OPEN**. Twelve checks
+pass (`goals` has nothing to judge): `lock`, `drc`, `abutment` (with the kit's cells), `lvs`,
+`pex`, `lef`, `original`, `routed`, `logic`, `liberty`, `rebuilt` (two LEF, three Liberty
+files, two Verilog models, the CDL) and `faults` (5 planted faults caught). `spec` passes 14 of
+its 15 rows at three corners; the other is `path_error`, the path bench's row, open on the
+pending list with its figures (section "Whole paths"). `arcs` passes 331 of its 336 items; the
+other 5 are the AND2's energy items, open on the pending list with a `tool:` reason (what was
+seen, and the project's own check that stands in: `tests/test_energy.py`). The buffer alone was signed off with SIGNOFF PASS in the run of
 2026-12-19 (commit "README: whole CI minutes on two cores for the revision 2 buffer").
 `signoff/pending` also holds every cell, view, bench, study, check and fault not built yet under
 the project's own `plan:` keys, so no release is cut.
@@ -79,7 +80,7 @@ in the run named above.
 | `logic` | the transistors do what the Verilog and Liberty functions say, at the weakest levels | pass |
 | `liberty` | OpenSTA and Yosys read the Liberty, which agrees with the other views | pass |
 | `arcs` | Liberty delays, slews, capacitances, leakage and energy against fresh ngspice runs | open: 5 energy items of `mcml_and2_1` |
-| `spec` | every binding row at every corner on the extracted netlists | pass |
+| `spec` | every binding row at every corner on the extracted netlists | open: `path_error` |
 | `rebuilt` | committed LEF, Liberty, Verilog and CDL equal the ones just built | pass |
 | `faults` | each planted fault turns its named item from pass to fail | pass |
 
@@ -286,6 +287,7 @@ the Makefile prints. A step not built yet has no figure.
 | extraction (`signoff extract`, the library's cells and the two kit cells) | 0.03 |
 | characterisation (3 corners: 51 ngspice runs, 450 transients, 2 workers) | 1.92 |
 | Liberty, Verilog and CDL | 0.02 |
+| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner, 2 workers), run of commit "Path bench: OpenSTA against ngspice on chains..." while other jobs ran on the machine's other cores | 2.47 |
 | routed block (ORFS on 2 cores, 5 MCML and 3 kit cells; pin access takes about 5 min in global route and again in detailed route) | 9.42 |
 | unit tests (`pytest`, 330 tests, with the kit's LVS on both cells and the AND2 energy runs) | 1.43 |
 | own net check on the linked and the routed block | 0.02 |
@@ -302,13 +304,14 @@ review probes (`benches/review/run.sh`), each reported in its document.
 
 | folder | holds |
 |---|---|
-| `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb`, `mcml_ugate.rb` (the universal gate), `gen.rb` (entry), `sizes.csv`, `probes/` |
+| `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb`, `mcml_ugate.rb` (the universal gate, with a wiring for each use), `mcml_dlat.rb` (the D-latch's wiring), `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench) |
-| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp` and `gain_and2.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
+| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold, not yet in the library's build) |
+| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp` and `gain_and2.sp`; `paths/`: the path bench's chain netlists and its generated deck `chains.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
 | `study/swing/` | the swing study's decks, `extracted.sh` for drawn variants and `runs/` with their printed lines ([doc/swing-study.md](doc/swing-study.md)) |
+| `study/paths/` | `levers.py`, the path bench under each characterisation lever, and `runs/` with its printed lines ([doc/path-study.md](doc/path-study.md)) |
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, generated by `ensteer/lef.py`, `liberty.py`, `verilog.py`, `cdl.py` (`make views`; each says so in its header), held to the built ones by `[[rebuilt]]`; the kit's own LVS deck matches each cell's layout to the CDL (`tests/test_kit_lvs.py`) |
-| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [swing study](doc/swing-study.md), `datasheets/` (generated by `ensteer/datasheet.py`) |
+| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `ensteer/datasheet.py`) |
 | `block/` | the routed block: structural netlist, ORFS configuration, the cluster placement hook, the link-only script for the faults |
-| `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/faults/` for planted-fault patches |
+| `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/fixtures/` for files taken from a tool's run (an OpenSTA report); `tests/faults/` for planted-fault patches |
