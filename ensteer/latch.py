@@ -27,13 +27,16 @@ DESC = {"pairs": [DATA, CLOCK], "side_states": {"D": {"CLK": 1}}, "outputs": OUT
 # Constraints: a 3 x 3 grid of D and CLK slews, each search a bisection of at most 6 steps
 # after its two bracket runs, every search of a step in one deck
 CONSTRAINT_SLEWS_NS = [0.03, 0.1, 0.3]
-CONSTRAINT_LOAD_PF = 0.008
+CONSTRAINT_LOAD_PF = ch.LOADS_PF[0]   # the lightest load: the latch at its fastest
 BISECT_STEPS = 6
 SETUP_BRACKET_PS = (-40.0, 120.0)
 HOLD_BRACKET_PS = (-120.0, 40.0)
 EDGE_S = 0.6e-9         # the closing edge's 50 % point
-AFTER_S = 0.9e-9        # run time after the closing edge
+AFTER_S = 0.7e-9        # run time after the closing edge
 SETTLED_SHARE = 0.8     # |Q - Q_N| over the swing that counts as a settled output
+# A held output may move by half its swing in signoff's hold check; the characteriser allows
+# 40 %, so that its bisection's 2.5 ps step and the two decks' differences stay inside it.
+HOLD_MOVE_SHARE = 0.4
 
 
 class LatchError(Exception):
@@ -67,42 +70,31 @@ def _instance(ports, tag, vdd_node="vdd"):
     return f"x{tag} {' '.join(nodes)} {CELL}\n"
 
 
-# The held states come from a sequence, since ngspice's operating point settles a latch in
-# hold on the state that D drives whatever .nodeset says: transparent with D at the value to
-# hold, CLK falling at HOLD_AT_S, D flipping at FLIP_AT_S, both over 50 ps.
-HOLD_AT_S = 0.15e-9
-FLIP_AT_S = 0.35e-9
-SEQ_RAMP_S = 50e-12
-STATIC_STOP_S = 2e-9
+# The held states start from .ic on Q and Q_N, as an operating point in hold with the stored
+# value imposed, since ngspice's operating point alone settles a latch in hold on the state
+# that D drives whatever .nodeset says.
+STATIC_STOP_S = 1e-9
 
 
-def _pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
-def _held_sources(tag, q, lo, hi, clk_rise=None):
-    """D holding q, CLK falling, D flipping, and CLK rising again at clk_rise = (start, time)."""
-    one, zero = (hi, lo) if q else (lo, hi)
-    clk = [(0, hi), (HOLD_AT_S, hi), (HOLD_AT_S + SEQ_RAMP_S, lo)]
-    if clk_rise:
-        clk += [(clk_rise[0], lo), (clk_rise[0] + clk_rise[1], hi)]
-    d = [(0, one), (FLIP_AT_S, one), (FLIP_AT_S + SEQ_RAMP_S, zero)]
-    flip = lambda pts: [(t, hi + lo - v) for t, v in pts]
-    return (f"vd_{tag} d_{tag} 0 {_pwl(d)}\nvd_n_{tag} d_n_{tag} 0 {_pwl(flip(d))}\n"
-            f"vclk_{tag} clk_{tag} 0 {_pwl(clk)}\nvclk_n_{tag} clk_n_{tag} 0 {_pwl(flip(clk))}\n")
+def _ic(tag, q, vdd):
+    """The held state of one copy: Q at VDD for a 1, VDD - 0.45 V for a 0."""
+    qv, qnv = (vdd, vdd - 0.45) if q else (vdd - 0.45, vdd)
+    return f".ic v(q_{tag})={qv:.4g} v(q_n_{tag})={qnv:.4g}\n"
 
 
 def static_deck(ports, corner, netlist):
-    """One copy a state on its own supply; the held states from the sequence, read at the end
-    of the run."""
+    """One copy a state on its own supply, the held states from .ic, read at the end of a
+    short run."""
     vdd = corner["vdd"]
     lo, hi = ch.levels(vdd)
     d = f"* static {CELL}\n" + ch._header(corner, netlist)
     d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
     for tag, dv, cv, q in _states():
-        d += f"vvdd_{tag} vdd_{tag} 0 {{vdd}}\n"
-        d += _sources(tag, dv, cv, lo, hi) if q is None else _held_sources(tag, q, lo, hi)
+        d += f"vvdd_{tag} vdd_{tag} 0 {{vdd}}\n" + _sources(tag, dv, cv, lo, hi)
         d += _instance(ports, tag, f"vdd_{tag}")
+        if q is not None:
+            d += _ic(tag, q, vdd)
+
     # Bias pins through 0 V sources that carry an AC volt in turn: C = Im(I / V) / omega
     for pin in BIAS:
         d += f"vac_{pin.lower()} {pin.lower()}_b {pin.lower()} dc 0 ac 0\n"
@@ -124,36 +116,41 @@ def static_deck(ports, corner, netlist):
 
 
 def clock_deck(ports, corner, netlist, slew_ns, tag):
-    """CLK rising (CLK_N falling) at one slew into every load, after the latch has held Q at 0
-    with D at 1, then at 1 with D at 0."""
+    """CLK rising (CLK_N falling) at one slew into every load on two copies: one holding Q at
+    0 with D at 1 (d1), one holding Q at 1 with D at 0 (d0)."""
     vdd = corner["vdd"]
     lo, hi = ch.levels(vdd)
     dur = slew_ns * 1e-9 / ch.RAMP_SHARE
-    start = FLIP_AT_S + SEQ_RAMP_S + 0.25e-9
+    t0 = ch.LEAD_S + dur / 2
     tstep = 10e-12 + dur / 100
-    tstop = start + dur + ch.SETTLE_S
+    tstop = t0 + dur + ch.SETTLE_S
     d = f"* clock {CELL} slew {slew_ns} ns\n" + ch._header(corner, netlist)
-    d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
-    d += _held_sources("x", 0, lo, hi, (start, dur)) + _instance(ports, "x")
-    for o in OUTS:
-        d += f"cload_{o.lower()} {o.lower()}_x 0 1f\n"
+    d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    for data in (1, 0):
+        c = f"d{data}"
+        d += f"vvdd_{c} vdd_{c} 0 {{vdd}}\n"
+        d += f"vd_{c} d_{c} 0 {hi if data else lo}\nvd_n_{c} d_n_{c} 0 {lo if data else hi}\n"
+        d += f"vclk_{c} clk_{c} 0 pwl({ch.ramp(t0, dur, lo, hi).strip('[] ')})\n"
+        d += f"vclk_n_{c} clk_n_{c} 0 pwl({ch.ramp(t0, dur, hi, lo).strip('[] ')})\n"
+        d += _instance(ports, c, f"vdd_{c}") + _ic(c, 1 - data, vdd)
+        for o in OUTS:
+            d += f"cload_{o.lower()}_{c} {o.lower()}_{c} 0 1f\n"
     d += ch.TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
     files = []
-    for c in ch.LOADS_PF:
+    for cap in ch.LOADS_PF:
         for data in (1, 0):
-            srcs = _held_sources("x", 1 - data, lo, hi, (start, dur))
-            for ln in srcs.splitlines():
-                name, _, _, shape = ln.split(None, 3)
-                d += f"alter @{name}[pwl] = [ {shape[4:-1]} ]\n"
             for o in OUTS:
-                d += f"alter cload_{o.lower()} = {c * 1e-12:.6g}\n"
-            d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
-            f = f"{tag}_{c}_d{data}.txt"
-            files.append((c, data, f))
-            d += (f"wrdata {f} v(clk_x) v(clk_n_x) v(q_x) v(q_n_x) i(vclk_x) i(vclk_n_x) "
-                  f"i(vvdd)\ndestroy all\n")
+                d += f"alter cload_{o.lower()}_d{data} = {cap * 1e-12:.6g}\n"
+        d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
+        for data in (1, 0):
+            c = f"d{data}"
+            f = f"{tag}_{cap}_{c}.txt"
+            files.append((cap, data, f))
+            d += (f"wrdata {f} v(clk_{c}) v(clk_n_{c}) v(q_{c}) v(q_n_{c}) i(vclk_{c}) "
+                  f"i(vclk_n_{c}) i(vvdd_{c})\n")
+        d += "destroy all\n"
     d += ".endc\n.end\n"
-    return d, files, dict(start=start, dur=dur)
+    return d, files, dict(start=t0, dur=dur)
 
 
 def searches(kind):
@@ -188,13 +185,14 @@ def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None):
             d += f"c{o.lower()}_{tag} {o.lower()}_{tag} 0 {CONSTRAINT_LOAD_PF * 1e-12:.6g}\n"
         vec += [f"v(q_{tag})", f"v(q_n_{tag})"]
     d += ch.TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
-    d += f"tran 5p {EDGE_S + AFTER_S:.6g}\nwrdata constraints.txt {' '.join(vec)}\n.endc\n.end\n"
+    d += f"tran 10p {EDGE_S + AFTER_S:.6g}\nwrdata constraints.txt {' '.join(vec)}\n.endc\n.end\n"
     return d
 
 
 def judge(t, q, qn, kind, edge, swing):
     """A search's run passes when the latch holds what it should at the end, settled, and for
-    hold never passes through the other value on the way."""
+    hold when neither output moves from its held level by HOLD_MOVE_SHARE of the swing or
+    more after the closing edge."""
     new_q = 1 if edge == "rise" else 0
     want = new_q if kind == "setup" else 1 - new_q
     diff = [(a - b) * (1 if want else -1) for a, b in zip(q, qn)]
@@ -202,8 +200,11 @@ def judge(t, q, qn, kind, edge, swing):
         return False
     if kind == "hold":
         k0 = next((k for k, x in enumerate(t) if x >= EDGE_S), None)
-        if k0 is None or min(diff[k0:]) < 0:
+        if k0 is None:
             return False
+        for v in (q, qn):
+            if max(abs(x - v[-1]) for x in v[k0:]) >= HOLD_MOVE_SHARE * swing:
+                return False
     return True
 
 
@@ -334,7 +335,7 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
                 before, after = ("h0", "t1") if data else ("h1", "t0")
                 pins = CLOCK
                 t_mid = tm["start"] + tm["dur"] / 2
-                t_from = tm["start"] - 0.1e-9
+                t_from = None
             w = measure.read_wrdata(work / f"{kind}_slew{k}" / f, names)
             t = w["t"]
             t0 = t[0] if t_from is None else t_from
@@ -346,7 +347,7 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
             for o, sense in OUTS.items():
                 o_rising = q_rises == (sense > 0)
                 ends = sorted((levels[before][o], levels[after][o]))
-                after_t = t0 if kind == "clk" else t[0]
+                after_t = t[0]
                 t_in = measure.crossing(t, w["in"], measure.share(in_lo, in_hi, thr[0]),
                                         rising_in, after_t)
                 t_out = measure.crossing(t, w[o.lower()], measure.share(*ends, thr[1]),

@@ -35,6 +35,15 @@ def test_hold_fails_on_a_glitch_through_the_other_value():
     assert not latch.judge(T, *levels(0, glitch=True), "hold", "rise", SWING)
 
 
+def test_hold_move_just_past_its_share_fails():
+    q, qn = levels(0)
+    k = next(i for i, t in enumerate(T) if t >= EDGE + 100e-12)
+    for share, ok in ((latch.HOLD_MOVE_SHARE * 0.99, True), (latch.HOLD_MOVE_SHARE * 1.01, False)):
+        moved = list(q)
+        moved[k] = q[k] + share * SWING
+        assert latch.judge(T, moved, qn, "hold", "rise", SWING) is ok
+
+
 def test_an_output_just_short_of_settled_fails():
     q, qn = levels(1)
     short = latch.SETTLED_SHARE * SWING * 0.99
