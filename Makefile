@@ -9,9 +9,15 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
 CONFIG := signoff/ensteer.toml
-CELLS := mcml_buf_1 mcml_and2_1
-# Kit cells that the datasheets compare against, extracted by the same one call.
-KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1
+# Combinational cells take ensteer/characterise.py, the latch ensteer/latch.py.
+COMB_CELLS := mcml_buf_1 mcml_and2_1
+LATCH_CELLS := mcml_dlat_1
+CELLS := $(COMB_CELLS) $(LATCH_CELLS)
+# Combinational cells take ensteer/datasheet.py, the latch ensteer/latch_sheet.py.
+SHEET_CELLS := $(COMB_CELLS)
+# Kit cells that the datasheets and the divider bench compare against, extracted by the same
+# one call.
+KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_dfrbp_1 sg13g2_dlhq_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C slow_rbcs_1p08V_125C
 # The Verilog specify delays are read from this corner's Liberty.
 TIMING_CORNER := typ_1p20V_25C
@@ -39,14 +45,15 @@ LIB := $(CORNERS:%=build/lib/ensteer_mcml_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CDL := build/cdl/ensteer_mcml.cdl
 PATHS := build/paths/.done
+DIVIDER := build/divider/.done
 BLOCK := build/block/.done
 BLOCK_DB := build/block/results/ihp-sg13g2/ensteer_block/base/6_final.odb
 
-.PHONY: all gds lef extract char lib verilog cdl paths block block-link netcheck netcheck-link \
+.PHONY: all gds lef extract char lib verilog cdl paths divider block block-link netcheck netcheck-link \
         datasheet views test unit signoff clean
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(EXTRACTED) $(CHAR) $(LIB) $(VERILOG) $(CDL) $(PATHS) $(BLOCK)
+all: $(GDS) $(LEF) $(EXTRACTED) $(CHAR) $(LIB) $(VERILOG) $(CDL) $(PATHS) $(DIVIDER) $(BLOCK)
 
 # Layouts: `make gds` always redraws, so that a planted fault's patch reaches the GDS even
 # when a copied build folder looks newer.
@@ -78,12 +85,13 @@ $(EXTRACTED): $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) $(CONFIG)
 
 # Characterisation on the extracted netlists, one corner a run of the characteriser: one
 # ngspice run a worker, workers = cores (ensteer/characterise.py prints its run count).
-CHAR_SRC := ensteer/characterise.py ensteer/measure.py ensteer/cells.py ensteer/ngspice.py \
+CHAR_SRC := ensteer/characterise.py ensteer/latch.py ensteer/measure.py ensteer/cells.py ensteer/ngspice.py \
             benches/refbias.spice benches/levels.spice
 char: $(CHAR)
 build/char/%/.done: $(EXTRACTED) $(CHAR_SRC)
 	@echo "== characterisation $* ($$(date -u +%T))"
-	$(PYTHON) -m ensteer.characterise $(CELLS:%=--cell %) --corner $* --out build/char --jobs $(JOBS)
+	$(PYTHON) -m ensteer.characterise $(COMB_CELLS:%=--cell %) --corner $* --out build/char --jobs $(JOBS)
+	$(PYTHON) -m ensteer.latch --corner $* --out build/char --jobs $(JOBS)
 	@touch $@
 
 lib: $(LIB)
@@ -109,6 +117,15 @@ $(PATHS): $(EXTRACTED) $(LIB) $(wildcard lib/*.lib) $(wildcard benches/paths/*) 
           benches/refbias.spice benches/levels.spice
 	@echo "== path bench ($$(date -u +%T))"
 	$(PYTHON) -m ensteer.paths $(CORNERS:%=--corner %) --out build/paths --jobs $(JOBS)
+	@touch $@
+
+# The divide-by-two bench: two mcml_dlat_1 against the kit's sg13g2_dfrbp_1, one corner and
+# divider a worker (ensteer/divider.py prints its run count)
+divider: $(DIVIDER)
+$(DIVIDER): $(EXTRACTED) $(wildcard benches/divider/*) ensteer/divider.py ensteer/ngspice.py \
+            benches/refbias.spice benches/levels.spice
+	@echo "== divider bench ($$(date -u +%T))"
+	$(PYTHON) -m ensteer.divider $(CORNERS:%=--corner %) --out build/divider --jobs $(JOBS)
 	@touch $@
 
 # The routed block: OpenROAD-flow-scripts on a copy of the kit's platform outside FLOW_HOME,
@@ -142,7 +159,8 @@ netcheck-link: block-link
 # Datasheets come after the sign-off, from its report, so each figure can name that run.
 datasheet: signoff
 	@echo "== datasheets ($$(date -u +%T))"
-	$(PYTHON) -m ensteer.datasheet $(CELLS:%=--cell %) --out build/datasheets
+	$(PYTHON) -m ensteer.datasheet $(SHEET_CELLS:%=--cell %) --out build/datasheets
+	$(PYTHON) -m ensteer.latch_sheet --out build/datasheets --jobs $(JOBS)
 
 # Refresh the committed views from the built ones; [[rebuilt]] holds the first four equal.
 views: $(LEF) $(LIB) $(VERILOG) $(CDL)

@@ -5,7 +5,7 @@
 # placement moves the kit cells around them. Every net on an MCML pin is dont_touch, so that
 # no repair step buffers it with a CMOS cell (design review, DR-3).
 set block [ord::get_db_block]
-set cluster {ub0 ub1 ua0 ub2 ub3}
+set cluster {ub0 ub1 ua0 ub2 ul0 ub3}
 set rows [$block getRows]
 set row [lindex $rows [expr {[llength $rows] / 2}]]
 set y [lindex [$row getOrigin] 1]

@@ -568,15 +568,20 @@ def lib_table(lib_text, cell, pin, rel, table, when=None, source="the Liberty"):
     as lib_group chooses."""
     g, _ = lib_group(lib_text, cell, pin, rel, table, when, source)
     tb = _lib_block(g, rf"\b{table}\s*\(\s*\w+\s*\)", f"{table} of {cell}/{pin}", source)
+    return table_values(tb, f"{table} of {cell}/{pin} from {rel}", source)
+
+
+def table_values(tb, what, source):
+    """(index_1, index_2, rows) of one table group's text; `what` names it in errors."""
     try:
         i1 = [float(x) for x in re.search(r'index_1\s*\(\s*"([^"]*)"', tb).group(1).split(",")]
         i2 = [float(x) for x in re.search(r'index_2\s*\(\s*"([^"]*)"', tb).group(1).split(",")]
         rows = [[float(x) for x in r.split(",")] for r in
                 re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", tb, re.S).group(1))]
     except (AttributeError, ValueError):
-        raise SheetError(f"{source}: cannot read {table} of {cell}/{pin} from {rel}") from None
+        raise SheetError(f"{source}: cannot read {what}") from None
     if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
-        raise SheetError(f"{source}: {table} of {cell}/{pin} from {rel} does not fit its index")
+        raise SheetError(f"{source}: {what} does not fit its index")
     return i1, i2, rows
 
 

@@ -29,6 +29,7 @@ DESC = {"pairs": [DATA, CLOCK], "side_states": {"D": {"CLK": 1}}, "outputs": OUT
 CONSTRAINT_SLEWS_NS = [0.03, 0.1, 0.3]
 CONSTRAINT_LOAD_PF = ch.LOADS_PF[0]   # the lightest load: the latch at its fastest
 BISECT_STEPS = 6
+DECKS = 6               # constraint decks a bisection step, three searches each
 SETUP_BRACKET_PS = (-40.0, 120.0)
 HOLD_BRACKET_PS = (-120.0, 40.0)
 EDGE_S = 0.6e-9         # the closing edge's 50 % point
@@ -234,7 +235,10 @@ def constraints(ports, corner, netlist, work, jobs=1):
     tables = {}
     for kind, bracket in (("setup", SETUP_BRACKET_PS), ("hold", HOLD_BRACKET_PS)):
         kinds = searches(kind)
-        parts = [list(range(len(kinds)))[j::max(1, jobs)] for j in range(max(1, jobs))]
+        # A fixed share of the searches a deck, whatever the worker count: ngspice's time
+        # steps follow every copy in a deck, so a share that followed the workers moved a
+        # boundary by one bisection step between a 2-core and a 4-core build.
+        parts = [list(range(len(kinds)))[j::DECKS] for j in range(DECKS)]
 
         def part(args, kind=kind, kinds=kinds):
             step, j, offsets = args
@@ -249,7 +253,7 @@ def constraints(ports, corner, netlist, work, jobs=1):
         def run(offsets, kind=kind):
             count[0] += 1
             got = {}
-            with ThreadPoolExecutor(max_workers=len(parts)) as ex:
+            with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
                 for res in ex.map(part, [(count[0], j, offsets) for j in range(len(parts))]):
                     got.update(res)
             return [got[k] for k in range(len(kinds))]

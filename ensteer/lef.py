@@ -27,6 +27,10 @@ UNMAPPED = {(29, 0): "Via2", (30, 0): "Metal3", (49, 0): "Via3", (50, 0): "Metal
 BOUNDARY = (189, 4)
 DBU = 0.001
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+# A signal pin that runs the cell's whole width (a bias rail, joined by abutment) is given as
+# a pin at each end, this long, and OBS between. Detailed routing's pin access tries every
+# track along a full-length pin: 23.5 s for one mcml_buf_1 alone, against 2.3 s this way.
+RAIL_END_UM = 0.96
 
 
 class LefError(Exception):
@@ -159,6 +163,23 @@ def abstract(gds):
         n: {lay: _rects(db.Region(polys)) for lay, polys in by_layer.items()}
         for n, by_layer in pins.items()
     }
+
+    # Bias rails: a pin at each end, OBS between
+    end = round(RAIL_END_UM / dbu)
+    for n, by_layer in pin_rects.items():
+        if n in SUPPLIES:
+            continue
+        for lay, rects in by_layer.items():
+            kept = []
+            for r in rects:
+                if r.left <= box.left and r.right >= box.right and r.width() > 2 * end:
+                    kept += [db.Box(r.left, r.bottom, r.left + end, r.top),
+                             db.Box(r.right - end, r.bottom, r.right, r.top)]
+                    obs.setdefault(lay, []).append(db.Box(r.left + end, r.bottom,
+                                                          r.right - end, r.top))
+                else:
+                    kept.append(r)
+            by_layer[lay] = kept
     return {"name": cell.name, "dbu": dbu, "w": w_um, "h": h_um, "box": box,
             "pins": pin_rects, "obs": obs}
 
@@ -196,8 +217,8 @@ def write_lef(ab, ports, source):
     order = [p for p in ports if p in labelled] + [s for s in SUPPLIES if s not in ports]
     for pin in order:
         by_layer = ab["pins"][pin]
-        full = any(r.left <= box.left and r.right >= box.right
-                   for rects in by_layer.values() for r in rects)
+        rects = [r for group in by_layer.values() for r in group]
+        full = any(r.left <= box.left for r in rects) and any(r.right >= box.right for r in rects)
         lines.append(f"  PIN {pin}")
         if pin in SUPPLIES:
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[pin]} ;"]

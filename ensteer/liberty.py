@@ -74,6 +74,15 @@ def _check(data, desc):
                            f"expected {states}")
 
 
+def _power_group(rel, when, table, s1, s0, p):
+    """One internal_power group: the rise and fall energy of one arc."""
+    out = [f'{p}  internal_power () {{\n{p}    related_pin : "{rel}";\n' + when]
+    for tab, src in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+        out.append(_table(tab, f"{LIBRARY}_power", s1, s0, table[src], p + "    "))
+    out.append(f"{p}  }}\n")
+    return "".join(out)
+
+
 LATCH_WHEN = {"t1": "D&!D_N&CLK&!CLK_N", "t0": "!D&D_N&CLK&!CLK_N",
               "h1": "!CLK&CLK_N&Q&!Q_N", "h0": "!CLK&CLK_N&!Q&Q_N"}
 
@@ -143,12 +152,8 @@ def latch_text(data, area):
                 out.append(_table(tab, f"{LIBRARY}_delay", s1, s0, t[tab], p + "    "))
             out.append(f"{p}  }}\n")
         for src, rel, _, kind in arcs:
-            t = data["tables"][src][o]
             when = f'{p}    when : "CLK&!CLK_N";\n' if kind == "combinational" else ""
-            out.append(f'{p}  internal_power () {{\n{p}    related_pin : "{rel}";\n' + when)
-            for tab, srcname in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-                out.append(_table(tab, f"{LIBRARY}_power", s1, s0, t[srcname], p + "    "))
-            out.append(f"{p}  }}\n")
+            out.append(_power_group(rel, when, data["tables"][src][o], s1, s0, p))
         out.append(f"{p}}}\n")
     out.append("  }\n")
     return "".join(out)
@@ -206,11 +211,7 @@ def cell_text(data, area):
         # Each edge's energy is booked on the output it charges. Both pins of a pair carry it,
         # since a power tool shares an output's energy out over its related pins by activity.
         for pair, rel, _, when, _ in arcs:
-            t = data["tables"][pair][o]
-            out.append(f'{p}  internal_power () {{\n{p}    related_pin : "{rel}";\n' + when)
-            for tab, src in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-                out.append(_table(tab, f"{LIBRARY}_power", s1, s0, t[src], p + "    "))
-            out.append(f"{p}  }}\n")
+            out.append(_power_group(rel, when, data["tables"][pair][o], s1, s0, p))
         out.append(f"{p}}}\n")
     out.append("  }\n")
     return "".join(out)

@@ -2,6 +2,8 @@
 # test_divider.py: the divider bench's judge, bisection and errors
 # -----------------------------------------------------------------------------
 
+import json
+import math
 from pathlib import Path
 
 import pytest
@@ -11,6 +13,7 @@ from ensteer import ngspice
 from ensteer.divider import DividerError
 
 ROOT   = Path(__file__).resolve().parents[1]
+RUN    = ROOT / "build/divider/typ_1p20V_25C.json"
 PERIOD = 1e-9
 ZERO   = 1.2 - 0.386
 ONE    = 1.2 - 0.039
@@ -173,3 +176,19 @@ def test_ngspice_error_stops_the_search(tmp_path, monkeypatch):
     monkeypatch.setattr(dv.ngspice, "corner", lambda name: CORNER)
     with pytest.raises(DividerError, match="kit divider at typ_1p20V_25C: .*no such model"):
         dv.search("kit", "typ_1p20V_25C", tmp_path / "out", tmp_path / "netlists")
+
+
+# 4. the built run
+def test_built_run_picks_its_highest_passing_run():
+    assert RUN.is_file(), f"no {RUN.relative_to(ROOT)} (make divider)"
+    run = json.loads(RUN.read_text())
+    assert run["runs"] == dv.RUNS
+    for kind in dv.DIVIDERS:
+        runs = run[kind]["runs"]
+        assert len(runs) == dv.RUNS
+        assert run[kind]["ghz"] == pytest.approx(max(r["ghz"] for r in runs if r["divides"]),
+                                                 abs=1e-3)
+        assert run[kind]["fails_ghz"] == pytest.approx(
+            min(r["ghz"] for r in runs if not r["divides"]), abs=1e-3)
+        assert all(r["margin_mv"] >= 0 for r in runs if r["divides"])
+        assert math.isfinite(run["seconds"])

@@ -151,8 +151,8 @@ def test_a_net_that_does_not_switch_fails():
         paths.spice_edges(waves, [chain], 1.2, th)
 
 
-# 4. one path by hand: the sum of single-stage Liberty delays at ngspice's slews
-def test_one_path_by_hand():
+# 4. one path summed from its stages: single-stage Liberty delays at ngspice's slews
+def test_one_path_summed_from_its_stages():
     # chain_buf at 2 fF, in_p rising, out_n falling along the complement rail: each stage's
     # A_N -> Y_N cell_fall at the slew ngspice shows on its input (30 ps at the driver) and
     # the next stage's fall capacitance as its load, 2 fF at the last.

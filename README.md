@@ -6,15 +6,18 @@ chip. The circuits follow "Back to the Future: Current-Mode Processor in the Era
 Scaled CMOS" (IEEE Transactions on VLSI Systems, 2015), cited below as *the study*; sizes are
 our own, for `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd`, measured after extraction.
 
-Built so far: the one-row template; `mcml_buf_1` and `mcml_and2_1` (the study's universal gate
-wired as AND2 / NAND2) on the operating point of revision 2 of the plan (a PMOS load linearised
+Built so far: the one-row template; `mcml_buf_1`, `mcml_and2_1` (the study's universal gate
+wired as AND2 / NAND2) and `mcml_dlat_1` (the D-latch, the same gate with a cross-coupled hold
+pair) on the operating point of revision 2 of the plan (a PMOS load linearised
 by a parallel rppd, 0.45 V of swing at 100 uA), each with every view (layout, schematic, LEF,
 extracted netlist, Liberty at three corners, Verilog with delays from Liberty, CDL for the kit's
 LVS deck) and a datasheet against the kit's nearest cell ([mcml_buf_1](doc/datasheets/mcml_buf_1.md),
-[mcml_and2_1](doc/datasheets/mcml_and2_1.md)); the reference-bias fixture; the specification's
+[mcml_and2_1](doc/datasheets/mcml_and2_1.md), [mcml_dlat_1](doc/datasheets/mcml_dlat_1.md));
+the reference-bias fixture; the specification's
 rows with their benches at three corners; the routed block, where OpenROAD places and routes
-an abutting cluster of buffers and the AND2 beside kit cells, with the project's own net
-check; five planted faults. Everything else of the plan is listed, with its reason, in
+an abutting cluster of buffers, the AND2 and the latch beside kit cells, with the project's
+own net check; the path bench; the divide-by-two bench of two latches against the kit's
+flip-flop; six planted faults. Everything else of the plan is listed, with its reason, in
 [`signoff/pending`](signoff/pending).
 
 ## The two commands
@@ -24,7 +27,7 @@ On a fresh machine of the project's kind (the `chip` image: KLayout, Magic, Netg
 
 | command | what it does |
 |---|---|
-| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets compare against (`build/extracted`), characterisation (`build/char`), Liberty at three corners (`build/lib`), Verilog with specify delays (`build/verilog`), the CDL (`build/cdl`), the path bench (`build/paths`) and the routed block (`build/block`) |
+| `make` | builds every view: layouts (`build/gds`), LEF (`build/lef`), extracted netlists with the kit cells the datasheets and the divider bench compare against (`build/extracted`), characterisation (`build/char`), Liberty at three corners (`build/lib`), Verilog with specify delays (`build/verilog`), the CDL (`build/cdl`), the path bench (`build/paths`), the divider bench (`build/divider`) and the routed block (`build/block`) |
 | `make test` | `make`, then the unit tests (`pytest`), the own net check on the routed block, the whole `signoff run signoff/ensteer.toml` (printing the pending list first), then the datasheets (`build/datasheets`), which fail when a cross-check misses |
 
 `.ci/run` installs what these use (Debian's `make` if missing, `pip install -r requirements.txt`)
@@ -35,7 +38,8 @@ when `FLOW_HOME` holds no OpenROAD-flow-scripts. Smaller targets: `make gds CELL
 always redraws that layout and nothing downstream (the planted faults build with it; an empty
 `CELL=` is refused with a message); `make views` copies the built LEF, Liberty, Verilog, CDL and
 datasheets into the committed `lef/`, `lib/`, `verilog/`, `cdl/` and `doc/datasheets/`;
-`make paths` runs the path bench (section "Whole paths" below) into `build/paths`.
+`make paths` runs the path bench (section "Whole paths" below) into `build/paths`, and
+`make divider` the divide-by-two bench into `build/divider`.
 
 Each specify delay of `verilog/CELL.v` is its arc's cell_rise and cell_fall entry at input slew
 0.07 ns and load 0.008 pF in `lib/ensteer_mcml_typ_1p20V_25C.lib`, the middle point of the
@@ -51,18 +55,19 @@ includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (m
 rsync command that `signoff help project` gives); `signoff run` compares the two when the
 shared folder lies beside the checkout, and reports `lock` as N/A without it.
 
-Run of 2026-12-20 (`signoff run` in `.ci/run` on a clean clone of commit "Path bench: OpenSTA
-against ngspice on chains...", the shared folder beside it): **SIGNOFF OPEN**. Twelve checks
-pass (`goals` has nothing to judge): `lock`, `drc`, `abutment` (with the kit's cells), `lvs`,
-`pex`, `lef`, `original`, `routed`, `logic`, `liberty`, `rebuilt` (two LEF, three Liberty
-files, two Verilog models, the CDL) and `faults` (5 planted faults caught). `spec` passes 14 of
-its 15 rows at three corners; the other is `path_error`, the path bench's row, open on the
-pending list with its figures (section "Whole paths"). `arcs` passes 331 of its 336 items; the
-other 5 are the AND2's energy items, open on the pending list with a `tool:` reason (what was
-seen, and the project's own check that stands in: `tests/test_energy.py`). The buffer alone was signed off with SIGNOFF PASS in the run of
-2026-12-19 (commit "README: whole CI minutes on two cores for the revision 2 buffer").
-`signoff/pending` also holds every cell, view, bench, study, check and fault not built yet under
-the project's own `plan:` keys, so no release is cut.
+Run of 2026-12-20 (`signoff run` on the working tree of the latch's landing, after `make`,
+the shared folder beside it): **SIGNOFF OPEN**. Twelve checks pass (`goals` has nothing to
+judge): `lock`, `drc`, `abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`,
+`routed`, `logic` (37 items, the latch's included), `liberty`, `rebuilt` (three LEF, three
+Liberty files, three Verilog models, the CDL) and `faults` (6 planted faults caught). `spec`
+passes 22 of its 23 rows at three corners, the latch's 8 among them; the other is
+`path_error`, the path bench's row, open on the pending list with its figures (section "Whole
+paths"). `arcs` passes 576 of its 581 items, every one of the latch's; the other 5 are the
+AND2's energy items, open on the pending list with a `tool:` reason (what was seen, and the
+project's own check that stands in: `tests/test_energy.py`). The buffer alone was signed off
+with SIGNOFF PASS in the run of 2026-12-19 (commit "README: whole CI minutes on two cores for
+the revision 2 buffer"). `signoff/pending` also holds every cell, view, bench, study, check and
+fault not built yet under the project's own `plan:` keys, so no release is cut.
 
 The table below gives the 14 checks of a `cells` configuration, one line each, as they stand
 in the run named above.
@@ -79,7 +84,7 @@ in the run named above.
 | `routed` | the routed block uses every row cell as drawn, and its GDS passes DRC and LVS | pass |
 | `logic` | the transistors do what the Verilog and Liberty functions say, at the weakest levels | pass |
 | `liberty` | OpenSTA and Yosys read the Liberty, which agrees with the other views | pass |
-| `arcs` | Liberty delays, slews, capacitances, leakage and energy against fresh ngspice runs | open: 5 energy items of `mcml_and2_1` |
+| `arcs` | Liberty delays, slews, constraints, capacitances, leakage and energy against fresh ngspice runs | open: 5 energy items of `mcml_and2_1` |
 | `spec` | every binding row at every corner on the extracted netlists | open: `path_error` |
 | `rebuilt` | committed LEF, Liberty, Verilog and CDL equal the ones just built | pass |
 | `faults` | each planted fault turns its named item from pass to fail | pass |
@@ -152,7 +157,24 @@ section 15, gives every state).
 | and2_tail_current (90 to 110 uA) | 98.6 uA | 96.3 uA | 96.3 uA |
 | and2_tail_match (0.95 to 1.05) | 0.987 | 0.965 | 0.965 |
 
-The fixture serves both cells. The bias comes from the reference-bias fixture `benches/refbias.spice`
+The latch carries the AND2's rows under `dlat_*`, over its two transparent states (CLK = 1,
+either D) and its two hold states (CLK = 0, either Q held with D at the other level), and one
+row more, `dlat_hold_margin`: the held levels' margins with D opposing what is held. The table
+below gives each row's worst value in `signoff sim` of 2026-12-20 on the extracted latch, on a
+scratch configuration with the latch added before it joined the library.
+
+| row | typ_1p20V_25C | slow_1p08V_125C | slow_rbcs_1p08V_125C |
+|---|---|---|---|
+| dlat_level_margin (at least 0 mV) | 38.3 mV | 37.1 mV | 36.7 mV |
+| dlat_hold_margin (at least 0 mV) | 38.3 mV | 37.1 mV | 36.7 mV |
+| dlat_swing (0.347 to 0.495 V) | 0.4445 V | 0.4304 V | 0.4329 V |
+| dlat_gain (at least 2 V/V, from D) | 2.91 | 2.47 | 2.52 |
+| dlat_swing_ratio (at least 0.95) | 0.9989 | 0.9966 | 0.9965 |
+| dlat_vbp (0.15 to 0.85 V) | 0.622 V | 0.448 V | 0.532 V |
+| dlat_tail_current (90 to 110 uA) | 98.6 uA | 96.3 uA | 96.3 uA |
+| dlat_tail_match (0.95 to 1.05) | 0.987 | 0.965 | 0.965 |
+
+The fixture serves all three cells. The bias comes from the reference-bias fixture `benches/refbias.spice`
 (`mcml_refbias`), a two-level replica (load, upper and lower switch on, tail) with two ideal
 amplifiers: one (gain 200) holds the replica's output at VDD - 0.45 V through VBP, the other (2 V
 per uA) holds the replica's tail at the 100 uA reference through VBN. Each is bounded to 0.1 to
@@ -169,6 +191,7 @@ The table below lists the planted faults (`[[fault]]`). The buffer's build with
 | load gate tied to VSS, not VBP (generator and schematic) | `tests/faults/load_gate_vss.patch` | `spec:swing` | swing 0.073 V at tt against at least 0.347 |
 | cut tail-bias tap (generator) | `tests/faults/cut_tail_bias_tap.patch` | `lvs:mcml_buf_1` | the tail gates lose VBN |
 | the fixture's reference halved (`iref_half`) | `tests/faults/iref_half.patch` | `spec:tail_current` | 49.1 uA at ss against at least 90 |
+| D and CLK swapped in the latch (generator and schematic) | `tests/faults/latch_d_clk_swap.patch` | `logic:mcml_dlat_1` | 23 of 48 steps differ at tt; Q stays at 1.200 V where the model says 0 |
 | a kit buffer on VBN in the routed block | `tests/faults/cmos_buffer_on_vbn.patch` | the own net check | "bias net VBN reaches sg13g2_buf_1" |
 | a kit buffer on an MCML net in the routed block | `tests/faults/cmos_buffer_on_mcml_net.patch` | the own net check | "MCML-level net reaches sg13g2_buf_1" |
 
@@ -221,6 +244,7 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 | VBN track | Metal2, y 0.41 to 0.61 (centre 0.51), 0.20 wide, full width | plan start 0.84. VBN lands on the tail-gate contacts under the NMOS row; the row starts at 0.78 because the Metal1 strap that joins the tail drains must keep 0.22 (M1.e, rail wider than 0.3 over more than 1 um) from VSS: first drawing of 2026-12-19, `signoff run --only drc`, M1.e at (2.68, 0.31) |
 | VBP track | Metal2, y 2.38 to 2.58 (centre 2.48), 0.20 wide, full width | plan start 2.94. VBP lands on the load-gate contacts under the PMOS row, whose top is held at 3.30 by pSD.i (0.30 pSD over a PFET gate, pSD ending 0.03 below the ntap): same run, pSD.i at (1.365, 3.49) |
 | track pitch | 1.97 between the bias tracks; neither is on the 0.42 Metal2 y-grid of the flow's tracks | the routed block (Ensteer architecture, section 6) proves pin access |
+| bias pins in the LEF | each bias track is given as a pin over 0.96 at each end of the cell and as OBS between, with SHAPE ABUTMENT (`ensteer/lef.py`) | detailed routing's pin access tries every track along a full-length pin. With the latch in the block it took 10.0 min in global route and as long again in detailed route (run of 2026-12-20); one `mcml_buf_1` alone took 23.5 s against 2.3 s with end pins (OpenROAD `pin_access` on one thread, 2026-12-20) |
 | signal pins | Metal2, vertical, 0.20 wide, y 0.82 to 2.17, on x = 0.24 + 0.48 k. Two-level cells join their inner nodes s and sn on two Metal2 straps inside the row (y 0.85 to 1.05 and 1.26 to 1.46), so their pins stand above them, y 1.67 to 2.17, 0.30 wide | 0.21 (M2.b) from each bias track and strap; the short pin's width keeps M2.d (0.144 um2): `mcml_and2_1`'s first drawing, 0.20 wide, failed it (`signoff run --only drc`, 2026-12-19) |
 | pin pairs | each pair mirror-symmetric about the cell's axis: `mcml_buf_1` has Y_N / Y at axis -/+ 0.48 and A / A_N at axis -/+ 4.32; `mcml_and2_1` has A / A_N at -/+ 14.88, Y_N / Y at -/+ 10.08, B / B_N at -/+ 4.32 | plan: a pair on neighbouring tracks. The input contact sits over the shared tail/pair diffusion beside the pair's outer gate; on neighbouring tracks it would need a gate bar over the tail finger, which has no room for Gat.b (0.18) against that finger's 0.18 end cap in this row |
 | device rows | NMOS Activ from y 0.78, fingers up to 0.96; PMOS Activ down from y 3.30, fingers up to 0.58 | set by the tracks, contacts and pSD.i above |
@@ -233,7 +257,7 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 | devices | the kit's SG13_dev `nmos`, `pmos` and `rppd` PCells (numeric parameters in metres), transistors sharing one diffusion with their neighbours, flattened into one cell; sizes from `layout/sizes.csv` | |
 | boundary | prBoundary (189/4) at (0, 0, W, 3.78) | |
 | labels | every port on its metal's pin purpose (8/2, 10/2) with a label on 8/25, 10/25, in the top cell | |
-| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters, each cell in its row's orientation; each cluster's VBN and VBP are joined to the block's bias nets by routing (later by `mcml_biastap_1` at the cluster's ends). Every net on an MCML pin is dont_touch and ports are not buffered, so no CMOS cell lands on it; the MCML instances themselves are not dont_touch, since the flow's `global_connect` skips such instances and leaves their supplies open | routed block, run of 2026-12-20: four buffers and the AND2 abutting in an MX row, `routed` DRC and LVS clean; the first runs placed the cluster R0 in an MX row (NW.c, NW.d, LVS rails crossed) and marked the instances dont_touch (LVS: supplies open) |
+| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters, each cell in its row's orientation; each cluster's VBN and VBP are joined to the block's bias nets by routing (later by `mcml_biastap_1` at the cluster's ends). Every net on an MCML pin is dont_touch and ports are not buffered, so no CMOS cell lands on it; the MCML instances themselves are not dont_touch, since the flow's `global_connect` skips such instances and leaves their supplies open | routed block, run of 2026-12-20: four buffers, the AND2 and the latch abutting in an MX row, `routed` DRC and LVS clean; the first runs placed the cluster R0 in an MX row (NW.c, NW.d, LVS rails crossed) and marked the instances dont_touch (LVS: supplies open) |
 
 ## Cells
 
@@ -243,6 +267,7 @@ The table below lists the library's cells with their size against the kit's near
 |---|---|---|---|---|---|
 | `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 20.64 x 3.78 | 78.02 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF), 10.7 times smaller | every view; every check passes at three corners; [datasheet](doc/datasheets/mcml_buf_1.md) |
 | `mcml_and2_1` | Y = A & B, Y_N = NAND (the study, Fig. 1(c), universal gate) | 40.80 x 3.78 | 154.22 (signoff `lvs` figure, run of 2026-12-20) | `sg13g2_and2_1`: 2.40 x 3.78 = 9.07 um2 (kit LEF), 17.0 times smaller | every view; every check at three corners but 5 energy items of `arcs`, open; [datasheet](doc/datasheets/mcml_and2_1.md) |
+| `mcml_dlat_1` | Q = D while CLK = 1, held while CLK = 0 (the study, Fig. 1(d)) | 40.80 x 3.78 | 154.22 (signoff `lvs` figure, run of 2026-12-20) | `sg13g2_dlhq_1`: 30.84 um2 (kit LEF), 5.0 times smaller | every view; every check passes at three corners; [datasheet](doc/datasheets/mcml_dlat_1.md) |
 
 From the datasheet (run of 2026-12-19, tt, 30 ps input slew, 8 fF on each output): delay 59 /
 60 ps (rise / fall) against 72 / 73 ps for `sg13g2_buf_1`, and 59 / 64 ps at ss against 109 /
@@ -261,6 +286,33 @@ against 204 uA; a maximum toggle rate of 1.67 GHz
 against 5.57 GHz; input capacitance 14.9 fF on A and 13.6 fF on B against 2.5 fF. The lower
 pair B / B_N is the slow input: its edge moves the inner nodes s and sn, which carry three
 8-finger devices each.
+
+The latch (`layout/mcml_dlat.rb`, the universal gate's generator with the latch's wiring) holds
+with its cross-coupled pair on CLK_N's branch. The two hold gates cross the cell above the VBP
+track, one on Metal1 and one on Metal2. `ensteer/latch.py` characterises it: D to Q and D_N to Q
+while CLK = 1, CLK to Q as it opens (from a held state set by `.ic`), and setup and hold of D
+against CLK's closing edge on a 3 x 3 grid of D and CLK slews, each a bisection of 6 steps
+after its two bracket runs, at the lightest load. A held output may move by 40 % of its swing
+in the characteriser's hold test. Each step's 18 searches run in 6 fixed decks, so the result
+does not depend on the number of workers (the same tables from 2 and 6 workers, 2026-12-20).
+
+The latch's datasheet ([doc/datasheets/mcml_dlat_1.md](doc/datasheets/mcml_dlat_1.md),
+`ensteer/latch_sheet.py`) runs it and the kit's `sg13g2_dlhq_1` on the same benches
+(`ensteer/latch_bench.py`). In its run of 2026-12-20 at typ_1p20V_25C (30 ps, 8 fF), D to Q
+takes 150 / 132 ps (rise / fall) against 201 / 177 ps for the kit latch, and CLK to Q 187 / 240
+ps against 187 / 197 ps from GATE. Setup is 60 ps against 95 / 35 ps (D rise / fall), and hold
+-2.5 / -5 ps against -90 / -30 ps. Clocked at 1 GHz with a PRBS on D the latch takes 118.7 fJ a
+bit against 31.4 fJ, and it is 5.0 times the kit latch's area. The benches agree with the
+latch's Liberty within 5 % on delay and exactly on setup and hold.
+
+The divide-by-two bench (`ensteer/divider.py`, `benches/divider/`) finds the highest clock at
+which two latches, the slave's Q_N to the master's D, divide for 16 cycles after 4 cycles of
+start-up with their levels reached, by bisection of 8 runs after the two bounds, with the clock
+from a library buffer. In its run of 2026-12-20 (`make divider`) the latches divided up to 1.567
+GHz at typ_1p20V_25C, 1.311 GHz at slow_1p08V_125C and 1.422 GHz at slow_rbcs_1p08V_125C,
+against 2.768, 1.673 and 1.673 GHz for `sg13g2_dfrbp_1` (Q_N to D) on the same bench. The
+latch's own Liberty gives 1 / (2 (tcq + tsu)) = 1.617 GHz at typ_1p20V_25C, 3 % from the
+bench. The MCML divider stops where its output's 0 stays above the weakest 0.
 
 `mcml_buf_1` sizes (`layout/sizes.csv`, from the swing study): tail 2 x 0.96 / 0.52 um (two
 halves), pair 8 x 0.96 / 0.13 um each side, loads 4 x 0.58 / 0.13 um each side, each in
@@ -288,6 +340,8 @@ the Makefile prints. A step not built yet has no figure.
 | characterisation (3 corners: 51 ngspice runs, 450 transients, 2 workers) | 1.92 |
 | Liberty, Verilog and CDL | 0.02 |
 | path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner, 2 workers), run of commit "Path bench: OpenSTA against ngspice on chains..." while other jobs ran on the machine's other cores | 2.47 |
+| characterisation of the latch alone (`ensteer/latch.py`, 3 corners, 2 workers: 11 ngspice runs and 16 constraint steps of 6 decks a corner), measured before the latch landed, under `taskset -c 0,1` on 2026-12-20 while the routed block ran on the other cores | 10.68 |
+| divider bench (`ensteer/divider.py` alone, 3 corners, 6 searches of 10 transients, 2 workers), measured before the latch landed, under `taskset -c 0,1` on 2026-12-20 while the routed block ran on the other cores | 5.73 |
 | routed block (ORFS on 2 cores, 5 MCML and 3 kit cells; pin access takes about 5 min in global route and again in detailed route) | 9.42 |
 | unit tests (`pytest`, 330 tests, with the kit's LVS on both cells and the AND2 energy runs) | 1.43 |
 | own net check on the linked and the routed block | 0.02 |
@@ -306,12 +360,12 @@ review probes (`benches/review/run.sh`), each reported in its document.
 |---|---|
 | `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb`, `mcml_ugate.rb` (the universal gate, with a wiring for each use), `mcml_dlat.rb` (the D-latch's wiring), `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold, not yet in the library's build) |
-| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp` and `gain_and2.sp`; `paths/`: the path bench's chain netlists and its generated deck `chains.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
+| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `latch_sheet.py` (the latch's datasheet benches and sheet) |
+| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp`, `gain_and2.sp`, `dc_dlat.sp` and `gain_dlat.sp`; `divider/`: the two divide-by-two decks; `paths/`: the path bench's chain netlists and its generated deck `chains.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
 | `study/swing/` | the swing study's decks, `extracted.sh` for drawn variants and `runs/` with their printed lines ([doc/swing-study.md](doc/swing-study.md)) |
 | `study/paths/` | `levers.py`, the path bench under each characterisation lever, and `runs/` with its printed lines ([doc/path-study.md](doc/path-study.md)) |
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, generated by `ensteer/lef.py`, `liberty.py`, `verilog.py`, `cdl.py` (`make views`; each says so in its header), held to the built ones by `[[rebuilt]]`; the kit's own LVS deck matches each cell's layout to the CDL (`tests/test_kit_lvs.py`) |
-| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `ensteer/datasheet.py`) |
+| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `ensteer/datasheet.py` and, for the latch, `ensteer/latch_sheet.py`) |
 | `block/` | the routed block: structural netlist, ORFS configuration, the cluster placement hook, the link-only script for the faults |
 | `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/fixtures/` for files taken from a tool's run (an OpenSTA report); `tests/faults/` for planted-fault patches |

@@ -293,5 +293,5 @@ a change of the load and were not tried. The receiver capacitance, the charge an
 to its threshold, explains most of what remains, but its values lie below the factor of 1.35
 that `arcs` allows, so the Liberty keeps the charge over the swing. With the committed Liberty
 the path bench (make paths) gives +8.0 to +15.7 % at typ_1p20V_25C, +11.0 to +23.3 % at
-slow_1p08V_125C, +6.0 to +13.9 % at slow_rbcs_1p08V_125C. 56 of its 72 paths lie outside +-10
-%, OpenSTA being slow, and signoff/pending lists them.
+slow_1p08V_125C, +6.0 to +13.9 % at slow_rbcs_1p08V_125C. 56 of its 72 paths lie outside -10 to
++10 %, OpenSTA being slow, and signoff/pending lists them.
