@@ -9,11 +9,13 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
 CONFIG := signoff/ensteer.toml
-# Combinational cells take ensteer/characterise.py, the latch ensteer/latch.py.
+# Combinational cells and the converters take ensteer/characterise.py, the latch
+# ensteer/latch.py.
 COMB_CELLS := mcml_buf_1 mcml_and2_1
+CONVERTERS := mcml_c2m_1 mcml_m2c_1
 LATCH_CELLS := mcml_dlat_1
-CELLS := $(COMB_CELLS) $(LATCH_CELLS)
-# Combinational cells take ensteer/datasheet.py, the latch ensteer/latch_sheet.py.
+CELLS := $(COMB_CELLS) $(LATCH_CELLS) $(CONVERTERS)
+# Datasheets: ensteer/datasheet.py for the gates, latch_sheet.py and converter_sheet.py.
 SHEET_CELLS := $(COMB_CELLS)
 # Kit cells that the datasheets and the divider bench compare against, extracted by the same
 # one call.
@@ -90,7 +92,7 @@ CHAR_SRC := ensteer/characterise.py ensteer/latch.py ensteer/measure.py ensteer/
 char: $(CHAR)
 build/char/%/.done: $(EXTRACTED) $(CHAR_SRC)
 	@echo "== characterisation $* ($$(date -u +%T))"
-	$(PYTHON) -m ensteer.characterise $(COMB_CELLS:%=--cell %) --corner $* --out build/char --jobs $(JOBS)
+	$(PYTHON) -m ensteer.characterise $(COMB_CELLS:%=--cell %) $(CONVERTERS:%=--cell %) --corner $* --out build/char --jobs $(JOBS)
 	$(PYTHON) -m ensteer.latch --corner $* --out build/char --jobs $(JOBS)
 	@touch $@
 
@@ -161,6 +163,7 @@ datasheet: signoff
 	@echo "== datasheets ($$(date -u +%T))"
 	$(PYTHON) -m ensteer.datasheet $(SHEET_CELLS:%=--cell %) --out build/datasheets
 	$(PYTHON) -m ensteer.latch_sheet --out build/datasheets --jobs $(JOBS)
+	$(PYTHON) -m ensteer.converter_sheet $(CONVERTERS:%=--cell %) --out build/datasheets --jobs $(JOBS)
 
 # Refresh the committed views from the built ones; [[rebuilt]] holds the first four equal.
 views: $(LEF) $(LIB) $(VERILOG) $(CDL)

@@ -1,11 +1,12 @@
 # -----------------------------------------------------------------------------
 # place_mcml.tcl: the MCML cluster abutting in one row
 # -----------------------------------------------------------------------------
-# Abutting cells join their VBN and VBP tracks into one strap. The cells are FIRM, so
-# placement moves the kit cells around them. Every net on an MCML pin is dont_touch, so that
+# Abutting cells join their VBN and VBP tracks into one strap. The converters end the cluster,
+# each abutting a kit buffer and latch. The cells are FIRM, so placement moves the other kit
+# cells around them. Every net on an MCML pin is dont_touch, so that
 # no repair step buffers it with a CMOS cell (design review, DR-3).
 set block [ord::get_db_block]
-set cluster {ub0 ub1 ua0 ub2 ul0 ub3}
+set cluster {cli cbi uc0 ub0 ub1 ua0 ub2 ul0 um0 cbo clo}
 set rows [$block getRows]
 set row [lindex $rows [expr {[llength $rows] / 2}]]
 set y [lindex [$row getOrigin] 1]
@@ -40,4 +41,4 @@ set mcml_nets [lsort -unique $mcml_nets]
 # The nets only: a dont_touch instance is also skipped by the PDN step's global_connect, which
 # would leave the cells' VDD and VSS pins off the supply nets in the database.
 set_dont_touch [get_nets $mcml_nets]
-puts "place_mcml: [llength $cluster] MCML cells abutting in a [$row getOrient] row at y = [expr {$y / 1000.0}] um; dont_touch on [llength $mcml_nets] nets: $mcml_nets"
+puts "place_mcml: [llength $cluster] cells abutting in a [$row getOrient] row at y = [expr {$y / 1000.0}] um; dont_touch on [llength $mcml_nets] nets: $mcml_nets"

@@ -28,6 +28,28 @@ CELLS = {
         "bias":        ("VBN", "VBP"),
         "kit_compare": "sg13g2_and2_1",
     },
+    # The converters: a pair whose complement is None is one CMOS pin, and pins in "cmos"
+    # swing between the rails.
+    "mcml_c2m_1": {
+        "title":       "CMOS-to-MCML converter (the study, Fig. 1(f))",
+        "pairs":       [("A", None)],
+        "side_states": {"A": {}},
+        "outputs":     {"Y": 1, "Y_N": -1},
+        "function":    {"Y": "A", "Y_N": "!A"},
+        "bias":        ("VBN", "VBP"),
+        "cmos":        ("A",),
+        "kit_compare": "sg13g2_buf_1",
+    },
+    "mcml_m2c_1": {
+        "title":       "MCML-to-CMOS converter (the study, Fig. 1(e))",
+        "pairs":       [("A", "A_N")],
+        "side_states": {"A": {}},
+        "outputs":     {"Y": 1},
+        "function":    {"Y": "(A&!A_N)"},
+        "bias":        ("VBN", "VBP"),
+        "cmos":        ("Y",),
+        "kit_compare": "sg13g2_buf_1",
+    },
 }
 
 
@@ -54,8 +76,15 @@ def pin_levels(desc, levels):
     """{pin: 0 or 1} of every input pin, from {true pin: level}."""
     got = {}
     for t, c in desc["pairs"]:
-        got[t], got[c] = levels[t], 1 - levels[t]
+        got[t] = levels[t]
+        if c is not None:
+            got[c] = 1 - levels[t]
     return got
+
+
+def inputs(desc):
+    """Every input pin of the pairs, true pin first, CMOS pins alone."""
+    return [p for pair in desc["pairs"] for p in pair if p is not None]
 
 
 def evaluate(function, values):
@@ -99,7 +128,13 @@ def cell(name):
         desc = dict(CELLS[name])
     except KeyError:
         raise KeyError(f"no characterisation entry for {name}") from None
+    desc.setdefault("cmos", ())
     check(name, desc)
+    pins = set(inputs(desc)) | set(desc["outputs"])
+    alone = [t for t, c in desc["pairs"] if c is None and t not in desc["cmos"]]
+    if alone or not set(desc["cmos"]) <= pins:
+        raise CellError(f"{name}: a pin without a complement must be a CMOS pin, and every CMOS "
+                        f"pin a port (cmos {desc['cmos']}, pairs {desc['pairs']})")
     # The datasheet still reads the first pair as `pair`.
     desc["pair"] = desc["pairs"][0]
     return desc

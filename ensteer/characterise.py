@@ -46,6 +46,12 @@ def levels(vdd, path=ROOT / "benches/levels.spice"):
     return got["hi0"], got["lo1"]
 
 
+def pin_range(desc, pin, vdd):
+    """(0 level, 1 level) that drive an input: the rails for a CMOS pin, else the weakest
+    MCML levels."""
+    return (0.0, vdd) if pin in desc.get("cmos", ()) else levels(vdd)
+
+
 def subckt_ports(netlist, name):
     try:
         return ngspice.subckt(Path(netlist).read_text(), name)[0]
@@ -72,10 +78,11 @@ def _dut(name, ports, desc, suffix=""):
     return f"xdut{suffix} {' '.join(nodes)} {name}\n"
 
 
-def _inputs(desc, levels, lo, hi, suffix=""):
+def _inputs(desc, levels, vdd, suffix=""):
     """DC sources on every input pin, each pair's true pin at levels[true pin]."""
     d = ""
     for p, v in cells.pin_levels(desc, levels).items():
+        lo, hi = pin_range(desc, p, vdd)
         d += f"v{p.lower()}{suffix} {p.lower()}{suffix} 0 {hi if v else lo}\n"
     return d
 
@@ -84,19 +91,18 @@ def static_deck(name, ports, desc, corner, netlist):
     """Operating points of one copy of the cell per input state (levels, supply and input
     currents) and an AC run for the bias pins' capacitance."""
     vdd = corner["vdd"]
-    lo, hi = levels(vdd)
-    inputs = [p for pair in desc["pairs"] for p in pair]
+    inputs = cells.inputs(desc)
     d = f"* static {name}\n" + _header(corner, netlist)
     d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
     for state, lv in cells.states(desc):
         s = "_" + state
-        d += f"vvdd{s} vdd{s} 0 {{vdd}}\n" + _inputs(desc, lv, lo, hi, s)
+        d += f"vvdd{s} vdd{s} 0 {{vdd}}\n" + _inputs(desc, lv, vdd, s)
         d += _dut(name, ports, desc, s)
 
     # Bias pins through 0 V sources that carry an AC volt in turn: C = Im(I / V) / omega.
     for b in desc["bias"]:
         d += f"vac_{b.lower()} {b.lower()}_b {b.lower()} dc 0 ac 0\n"
-    d += "vvdd_b vdd_b 0 {vdd}\n" + _inputs(desc, cells.states(desc)[0][1], lo, hi, "_b")
+    d += "vvdd_b vdd_b 0 {vdd}\n" + _inputs(desc, cells.states(desc)[0][1], vdd, "_b")
     d += _dut(name, ports, desc, "_b")
     d += ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\n"
     for state, _ in cells.states(desc):
@@ -120,17 +126,18 @@ def ramp(t0, dur, v0, v1):
 
 def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag):
     """One run: every load and both edges of one pair at one input slew, the other pairs at
-    their side states."""
-    lo, hi = levels(corner["vdd"])
+    their side states. A pair without a complement is one CMOS pin."""
+    lo, hi = pin_range(desc, pair[0], corner["vdd"])
     pa, pb = pair
-    va, vb = f"v{pa.lower()}", f"v{pb.lower()}"
+    va, vb = f"v{pa.lower()}", pb and f"v{pb.lower()}"
     dur = slew_ns * 1e-9 / RAMP_SHARE
     t0 = LEAD_S + dur / 2
     tstep = 10e-12 + dur / 100
     tstop = t0 + dur + SETTLE_S
-    d = f"* timing {name} pair {pa}/{pb} slew {slew_ns} ns\n" + _header(corner, netlist)
+    title = f"{pa}/{pb}" if pb else pa
+    d = f"* timing {name} pair {title} slew {slew_ns} ns\n" + _header(corner, netlist)
     d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
-    d += _inputs(desc, {**desc["side_states"][pa], pa: 0}, lo, hi) + _dut(name, ports, desc)
+    d += _inputs(desc, {**desc["side_states"][pa], pa: 0}, corner["vdd"]) + _dut(name, ports, desc)
     outs = list(desc["outputs"])
     for o in outs:
         d += f"cload_{o.lower()} {o.lower()} 0 1f\n"
@@ -140,14 +147,17 @@ def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag):
         for edge in ("rise", "fall"):
             a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
             d += f"alter @{va}[pwl] = {ramp(t0, dur, a0, a1)}\n"
-            d += f"alter @{vb}[pwl] = {ramp(t0, dur, a1, a0)}\n"
+            if vb:
+                d += f"alter @{vb}[pwl] = {ramp(t0, dur, a1, a0)}\n"
             for o in outs:
                 d += f"alter cload_{o.lower()} = {c * 1e-12:.6g}\n"
             d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
             f = f"{tag}_{c}_{edge}.txt"
             files.append((c, edge, f))
-            vec = [f"v({pa.lower()})", f"v({pb.lower()})"] + [f"v({o.lower()})" for o in outs]
-            d += f"wrdata {f} {' '.join(vec)} i({va}) i({vb}) i(vvdd)\ndestroy all\n"
+            ins = [pa] + ([pb] if pb else [])
+            vec = [f"v({p.lower()})" for p in ins] + [f"v({o.lower()})" for o in outs]
+            amps = " ".join(f"i(v{p.lower()})" for p in ins)
+            d += f"wrdata {f} {' '.join(vec)} {amps} i(vvdd)\ndestroy all\n"
     d += ".endc\n.end\n"
     return d, files, dict(t0=t0, dur=dur, tstop=tstop)
 
@@ -215,27 +225,34 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
         results = list(ex.map(one, jobs_list))
 
     # Delays, slews and energy per pair and output
-    names = ["in", "in_n"] + [o.lower() for o in outs] + ["iin", "iin_n", "ivdd"]
     tables = {t: {o: {tab: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
                       for tab in ("cell_rise", "cell_fall", "rise_transition",
                                   "fall_transition", "rise_energy", "fall_energy")}
                   for o in outs} for t, _ in desc["pairs"]}
-    caps = {p: [] for pair in desc["pairs"] for p in pair}
+    caps = {p: [] for p in cells.inputs(desc)}
     for pair, k, files, tm in results:
         t_pin = pair[0]
         side = desc["side_states"][t_pin]
         s_hi, s_lo = (cells.state_name(desc, {**side, t_pin: v}) for v in (1, 0))
+        both = pair[1] is not None
+        names = (["in", "in_n"] if both else ["in"]) + [o.lower() for o in outs]
+        names += (["iin", "iin_n"] if both else ["iin"]) + ["ivdd"]
+        p_lo, p_hi = pin_range(desc, t_pin, vdd)
         for c, edge, f in files:
             w = measure.read_wrdata(work / f"{t_pin.lower()}_slew{k}" / f, names)
             t = w["t"]
             rising_in = edge == "rise"
-            for p, ivec in ((pair[0], "iin"), (pair[1], "iin_n")):
+            for p, ivec in zip(pair, ("iin", "iin_n")):
+                if p is None:
+                    continue
                 q = measure.integrate(t, w[ivec], t[0], t[-1])
-                caps[p].append(abs(q) / (in_hi - in_lo))
+                caps[p].append(abs(q) / (p_hi - p_lo))
             # Internal energy as Liberty means it: what the supply gives beyond the static
             # power of the state before and after the edge, less C x VDD^2 for the output this
             # edge charges, booked on that output; a power tool adds C x VDD^2 for each net it
-            # sees rise, so the total over a cycle is the supply's. The falling output books none.
+            # sees rise, so the total over a cycle is the supply's. The falling output books none,
+            # unless no output rises on this edge (a one-output cell's falling edge): then the
+            # outputs that fall share it, so that none of the supply's energy goes unbooked.
             e_sup = measure.integrate(t, [-vdd * i for i in w["ivdd"]], t[0], t[-1])
             t_mid = tm["t0"] + tm["dur"] / 2
             before, after = (s_lo, s_hi) if rising_in else (s_hi, s_lo)
@@ -246,14 +263,17 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
                 o_rising = rising_in == (sense > 0)
                 ends = (state_levels[before][o], state_levels[after][o])
                 arc_levels = ends if o_rising else ends[::-1]
-                d = measure.delay(t, w["in"], w[o.lower()], (in_lo, in_hi), arc_levels,
+                d = measure.delay(t, w["in"], w[o.lower()], (p_lo, p_hi), arc_levels,
                                   rising_in, o_rising, INPUT_THRESHOLD_PCT, OUTPUT_THRESHOLD_PCT)
                 sl = measure.slew(t, w[o.lower()], arc_levels, o_rising)
                 kind = "rise" if o_rising else "fall"
                 tab = tables[t_pin][o]
                 tab[f"cell_{kind}"][k][j] = d * 1e9
                 tab[f"{kind}_transition"][k][j] = sl * 1e9
-                e_int = e_edge / len(rising_outs) - c * 1e-12 * vdd * vdd if o_rising else 0.0
+                if rising_outs:
+                    e_int = e_edge / len(rising_outs) - c * 1e-12 * vdd * vdd if o_rising else 0.0
+                else:
+                    e_int = e_edge / len(desc["outputs"])
                 tab[f"{kind}_energy"][k][j] = e_int * 1e12
     for t_pin in tables:
         for o in tables[t_pin]:
@@ -266,7 +286,8 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
         "cell": name, "corner": corner_name, "vdd": vdd, "temp": corner["temp"],
         "netlist": _shown(netlist),
         "pairs": [list(p) for p in desc["pairs"]], "side_states": desc["side_states"],
-        "input_levels": [in_lo, in_hi], "output_levels": out_levels,
+        "input_levels": [in_lo, in_hi], "cmos_pins": list(desc["cmos"]),
+        "output_levels": out_levels,
         "state_levels": state_levels,
         "slews_ns": SLEWS_NS, "loads_pf": LOADS_PF,
         "thresholds_pct": {"input": INPUT_THRESHOLD_PCT, "output": OUTPUT_THRESHOLD_PCT},

@@ -24,6 +24,9 @@ OPEN_NS       = 2.0
 D_BACK_NS     = 4.0
 D_AGAIN_NS    = 6.0
 DELAY_STOP_NS = 8.0
+# An output that follows an edge moves by at least this, under half the least MCML swing that
+# the specification allows (0.347 V)
+MIN_MOVE_V = 0.15
 # Before an event the output is read this long ahead of it, as its level before the edge
 LEVEL_AHEAD_NS = 0.05
 
@@ -186,7 +189,7 @@ def edge_delay(t, vin, vout, in_levels, at_s, next_s, in_pct, out_pct):
     after = _level(t, vout, next_s - LEVEL_AHEAD_NS * n)
     a_before = _level(t, vin, at_s - LEVEL_AHEAD_NS * n)
     a_after = _level(t, vin, next_s - LEVEL_AHEAD_NS * n)
-    if abs(after - before) < 0.5 * abs(a_after - a_before):
+    if abs(after - before) < MIN_MOVE_V:
         raise BenchError(f"the output does not follow the edge at {at_s:.4g} s "
                          f"({before:.3f} V before, {after:.3f} V after)")
     in_up, out_up = a_after > a_before, after > before

@@ -28,9 +28,11 @@ BOUNDARY = (189, 4)
 DBU = 0.001
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 # A signal pin that runs the cell's whole width (a bias rail, joined by abutment) is given as
-# a pin at each end, this long, and OBS between. Detailed routing's pin access tries every
-# track along a full-length pin: 23.5 s for one mcml_buf_1 alone, against 2.3 s this way.
-RAIL_END_UM = 0.96
+# a pin this long at the cell's middle, and OBS either side. Detailed routing's pin access
+# tries every track along a full-length pin: 23.5 s for one mcml_buf_1 alone, against 2.3 s
+# for pins at its two ends. With pins at the ends the router bridged each abutment with a
+# wire of its own and failed on one, so each cell's rail takes its own route instead.
+RAIL_PIN_UM = 0.96
 
 
 class LefError(Exception):
@@ -164,19 +166,19 @@ def abstract(gds):
         for n, by_layer in pins.items()
     }
 
-    # Bias rails: a pin at each end, OBS between
-    end = round(RAIL_END_UM / dbu)
+    # Bias rails: a pin at the middle, OBS either side
+    half = round(RAIL_PIN_UM / dbu) // 2
+    mid = (box.left + box.right) // 2
     for n, by_layer in pin_rects.items():
         if n in SUPPLIES:
             continue
         for lay, rects in by_layer.items():
             kept = []
             for r in rects:
-                if r.left <= box.left and r.right >= box.right and r.width() > 2 * end:
-                    kept += [db.Box(r.left, r.bottom, r.left + end, r.top),
-                             db.Box(r.right - end, r.bottom, r.right, r.top)]
-                    obs.setdefault(lay, []).append(db.Box(r.left + end, r.bottom,
-                                                          r.right - end, r.top))
+                if r.left <= box.left and r.right >= box.right and r.width() > 4 * half:
+                    kept.append(db.Box(mid - half, r.bottom, mid + half, r.top))
+                    obs.setdefault(lay, []).extend([db.Box(r.left, r.bottom, mid - half, r.top),
+                                                    db.Box(mid + half, r.bottom, r.right, r.top)])
                 else:
                     kept.append(r)
             by_layer[lay] = kept

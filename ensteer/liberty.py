@@ -44,7 +44,9 @@ def _when(desc, levels):
     """Liberty condition of pairs at {true pin: level}, in the order of `pairs`."""
     terms = []
     for t, c in desc["pairs"]:
-        if t in levels:
+        if t in levels and c is None:
+            terms.append(t if levels[t] else f"!{t}")
+        elif t in levels:
             terms.append(f"{t}&!{c}" if levels[t] else f"!{t}&{c}")
     return "&".join(terms)
 
@@ -55,7 +57,7 @@ def _sdf_cond(desc, levels):
     for t, c in desc["pairs"]:
         if t in levels:
             v = levels[t]
-            terms.append(f"{t} == 1'b{v} && {c} == 1'b{1 - v}")
+            terms.append(f"{t} == 1'b{v}" + ("" if c is None else f" && {c} == 1'b{1 - v}"))
     return " && ".join(terms)
 
 
@@ -179,7 +181,7 @@ def cell_text(data, area):
                    f'{p}  when : "{_when(desc, levels)}";\n{p}}}\n')
 
     # Input and bias pins
-    for pin in [q for pair in desc["pairs"] for q in pair]:
+    for pin in cells.inputs(desc):
         c = data["capacitance_pf"][pin]
         out.append(f"{p}pin ({pin}) {{\n{p}  direction : input;\n{p}  capacitance : {_num(c)};\n"
                    f"{p}  rise_capacitance : {_num(c)};\n{p}  fall_capacitance : {_num(c)};\n{p}}}\n")
@@ -193,7 +195,7 @@ def cell_text(data, area):
         side = desc["side_states"][t]
         when = f'{p}    when : "{_when(desc, side)}";\n' if side else ""
         sdf = f'{p}    sdf_cond : "{_sdf_cond(desc, side)}";\n' if side else ""
-        arcs += [(t, t, 1, when, sdf), (t, c, -1, when, sdf)]
+        arcs += [(t, t, 1, when, sdf)] + ([(t, c, -1, when, sdf)] if c else [])
     for o, sense in desc["outputs"].items():
         out.append(f"{p}pin ({o}) {{\n{p}  direction : output;\n"
                    f'{p}  function : "{desc["function"][o]}";\n'

@@ -5,6 +5,11 @@
 # on an MCML net. This check reads the database (design review, DR-3; second review, case 1).
 
 import sys
+from pathlib import Path
+
+# OpenROAD runs this file as a script: the repository goes on the path for the package.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ensteer import cells  # noqa: E402
 
 BIAS = ("VBN", "VBP")
 SUPPLY_TYPES = ("POWER", "GROUND")
@@ -14,13 +19,26 @@ def is_mcml(master):
     return master.startswith("mcml_")
 
 
+def is_cmos_pin(master, pin):
+    """A converter's pin that swings between the rails (cells.py's "cmos")."""
+    return pin in cells.CELLS.get(master, {}).get("cmos", ())
+
+
 def check(nets):
     """`nets`: {net: {"pins": [(inst, master, pin, sigtype)], "ports": [port]}}.
     Returns (violations, bias net count, MCML net count)."""
     bad, n_bias, n_mcml = [], 0, 0
     for name in sorted(nets):
         pins, ports = nets[name]["pins"], nets[name]["ports"]
-        mcml = [(i, m, p) for i, m, p, s in pins if is_mcml(m) and s not in SUPPLY_TYPES]
+        mcml = [(i, m, p) for i, m, p, s in pins
+                if is_mcml(m) and s not in SUPPLY_TYPES and not is_cmos_pin(m, p)]
+        cmos = [(i, m, p) for i, m, p, _ in pins if is_mcml(m) and is_cmos_pin(m, p)]
+        # A converter's CMOS pin: kit cells and ports may share the net, MCML pins may not
+        if cmos:
+            i0, m0, p0 = cmos[0]
+            for i, m, p in mcml:
+                bad.append(f"{name}: CMOS net of {m0} {i0}/{p0} reaches {m} {i}/{p}")
+            continue
         if not mcml:
             continue
         bias = sorted({p for _, _, p in mcml if p in BIAS})

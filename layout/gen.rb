@@ -9,6 +9,7 @@ require File.join(here, "parts.rb")
 require File.join(here, "mcml_buf.rb")
 require File.join(here, "mcml_ugate.rb")
 require File.join(here, "mcml_dlat.rb")
+require File.join(here, "mcml_m2c.rb")
 
 module Ensteer
   # Device names of the kit that the generators draw
@@ -54,6 +55,8 @@ ly.technology_name = "sg13g2"
 top = ly.create_cell(cell)
 case cell
 when /\Amcml_buf_\d+\z/ then Ensteer::McmlBuf.build(ly, top, sizes)
+when /\Amcml_c2m_\d+\z/ then Ensteer::McmlBuf.build(ly, top, sizes, true)
+when /\Amcml_m2c_\d+\z/ then Ensteer::McmlM2c.build(ly, top, sizes)
 when /\Amcml_and2_\d+\z/ then Ensteer::McmlUgate.build(ly, top, sizes)
 when /\Amcml_dlat_\d+\z/ then Ensteer::McmlDlat.build(ly, top, sizes)
 else raise "no generator for #{cell}"

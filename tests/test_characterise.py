@@ -32,7 +32,7 @@ def char_data(name):
                        for n, tab in enumerate(TABLES)}
                    for k, o in enumerate(desc["outputs"])}
     states = [s for s, _ in cells.states(desc)]
-    pins = [p for pair in desc["pairs"] for p in pair]
+    pins = cells.inputs(desc)
     return {
         "cell": name, "corner": "typ_1p20V_25C", "vdd": 1.2, "temp": 25,
         "pairs": [list(p) for p in desc["pairs"]], "side_states": desc["side_states"],
@@ -262,3 +262,54 @@ def test_and2_schematic_characterises_at_the_smallest_slew(tmp_path, monkeypatch
                 assert all(0 < v < 1 for v in t[tab][0]), (pair, out, tab)
     text = lib_text(data)
     assert text.count("{") == text.count("}")
+
+
+# 6. the converters' CMOS pins
+C2M_PORTS = ["A", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
+
+
+def test_converters_pass_their_entry_checks():
+    assert cells.inputs(cells.cell("mcml_c2m_1")) == ["A"]
+    assert cells.inputs(cells.cell("mcml_m2c_1")) == ["A", "A_N"]
+    assert cells.pin_levels(cells.cell("mcml_c2m_1"), {"A": 1}) == {"A": 1}
+
+
+def test_pin_without_complement_must_be_cmos(monkeypatch):
+    entry = dict(cells.CELLS["mcml_c2m_1"], cmos=())
+    monkeypatch.setitem(cells.CELLS, "mcml_c2m_1", entry)
+    with pytest.raises(CellError, match="must be a CMOS pin"):
+        cells.cell("mcml_c2m_1")
+
+
+def test_cmos_pin_must_be_a_port(monkeypatch):
+    entry = dict(cells.CELLS["mcml_m2c_1"], cmos=("Z",))
+    monkeypatch.setitem(cells.CELLS, "mcml_m2c_1", entry)
+    with pytest.raises(CellError, match="every CMOS pin a port"):
+        cells.cell("mcml_m2c_1")
+
+
+def test_cmos_input_is_driven_between_the_rails():
+    desc = cells.cell("mcml_c2m_1")
+    deck = ch.static_deck("mcml_c2m_1", C2M_PORTS, desc, TT, AND2)
+    assert f"va_s1 a_s1 0 {TT['vdd']}\n" in deck and "va_s0 a_s0 0 0.0\n" in deck
+    assert "a_n" not in deck
+
+
+def test_cmos_input_timing_deck_ramps_one_pin_between_the_rails():
+    desc = cells.cell("mcml_c2m_1")
+    deck, files, _ = ch.timing_deck("mcml_c2m_1", C2M_PORTS, desc, TT, AND2, ("A", None), 0.03,
+                                    "a_s1")
+    ramps = re.findall(r"alter @(\w+)\[pwl\] = \[ 0 (\S+) ", deck)
+    assert {v for v, _ in ramps} == {"va"}
+    assert {float(x) for _, x in ramps} == {0.0, TT["vdd"]}
+    assert re.search(r"^wrdata \S+ v\(a\) v\(y\) v\(y_n\) i\(va\) i\(vvdd\)$", deck, re.M)
+    assert len(files) == len(ch.LOADS_PF) * 2
+
+
+def test_cmos_input_gives_one_arc_and_a_bare_condition():
+    desc = cells.cell("mcml_c2m_1")
+    assert liberty._when(desc, {"A": 1}) == "A" and liberty._when(desc, {"A": 0}) == "!A"
+    assert liberty._sdf_cond(desc, {"A": 0}) == "A == 1'b0"
+    text = lib_text(char_data("mcml_c2m_1"))
+    assert [(g[0], g[1]) for g in groups(text, "Y_N", "timing")] == [("A", "negative_unate")]
+    assert pin_body(text, "A") and "pin (A_N)" not in text

@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
-# test_energy.py: AND2 edge energies against a second simulation
+# test_energy.py: edge energies against a second simulation
 # -----------------------------------------------------------------------------
-# Stands in for signoff's five AND2 energy items on the pending list, with a longer settle.
+# Stands in for signoff's AND2 and C2M energy items on the pending list, with a longer settle.
 
 import re
 from pathlib import Path
@@ -23,18 +23,18 @@ def liberty_text(corner):
     return path.read_text()
 
 
-def leakage(lib, when):
-    """One leakage state of mcml_and2_1 in W, by its `when`."""
-    cell = lib[lib.index("cell (mcml_and2_1)"):]
+def leakage(lib, when, name="mcml_and2_1"):
+    """One leakage state of a cell in W, by its `when`."""
+    cell = lib[lib.index(f"cell ({name})"):]
     m = re.search(r"leakage_power \(\) \{\s*value : ([0-9.eE+-]+);\s*when : \"" + re.escape(when) + '"', cell)
     if not m:
-        pytest.fail(f"no leakage state {when} of mcml_and2_1 in the Liberty")
+        pytest.fail(f"no leakage state {when} of {name} in the Liberty")
     return float(m.group(1)) * 1e-9
 
 
-def energy_entry(lib, pin, related):
+def energy_entry(lib, pin, related, name="mcml_and2_1"):
     """rise_power of `pin` from `related` at the first slew and load, in J."""
-    cell = lib[lib.index("cell (mcml_and2_1)"):]
+    cell = lib[lib.index(f"cell ({name})"):]
     body = cell[cell.index(f"pin ({pin})"):]
     for m in re.finditer(r"internal_power \(\) \{(.*?)\n      \}", body, re.S):
         if f'related_pin : "{related}";' in m.group(1):
@@ -89,4 +89,46 @@ def test_and2_edge_energy_is_the_liberty_entry(tmp_path, corner, pair, rising, p
     e, vdd = edge_energy(tmp_path, corner, pair, rising)
     want = e - LOAD_PF * 1e-12 * vdd * vdd
     got = energy_entry(liberty_text(corner), pin, pair)
+    assert abs(got - want) <= 0.15 * abs(want) + 0.3e-15, (got, want)
+
+
+def c2m_edge_energy(tmp_path, corner_name, rising):
+    """Supply energy of one edge of the C2M's CMOS input, beyond the static power of the
+    states before and after the edge's midpoint."""
+    corner = ngspice.corner(corner_name)
+    netlist = ROOT / "build/extracted/mcml_c2m_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make extract first")
+    vdd = corner["vdd"]
+    dur = SLEW_NS * 1e-9 / ch.RAMP_SHARE
+    t0 = 50e-12
+    x0, x1 = (0, vdd) if rising else (vdd, 0)
+    deck = (f"* A edge of mcml_c2m_1\n{ngspice.header(corner)}"
+            f".include {netlist}\n.include {ROOT / 'benches/refbias.spice'}\n"
+            "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+            f"va a 0 pwl(0 {x0} {t0} {x0} {t0 + dur} {x1})\n"
+            "xdut a y y_n vbn vbp vdd 0 mcml_c2m_1\n"
+            f"cy y 0 {LOAD_PF}p\ncyn y_n 0 {LOAD_PF}p\n"
+            f"{ch.TRAN_OPTIONS}\n.control\nset wr_singlescale\n"
+            f"tran 2p {t0 + dur + SETTLE_S}\nwrdata e.txt i(vvdd)\n.endc\n.end\n")
+    work = tmp_path / ("rise" if rising else "fall")
+    ngspice.run(deck, work, "e.sp")
+    w = measure.read_wrdata(work / "e.txt", ["ivdd"])
+    t = w["t"]
+    e_sup = measure.integrate(t, [-vdd * i for i in w["ivdd"]], t[0], t[-1])
+    lib = liberty_text(corner_name)
+    before = leakage(lib, "!A" if rising else "A", "mcml_c2m_1")
+    after = leakage(lib, "A" if rising else "!A", "mcml_c2m_1")
+    mid = t0 + dur / 2
+    return e_sup - before * (mid - t[0]) - after * (t[-1] - mid), vdd
+
+
+# The C2M's A rising charges Y, falling charges Y_N, and on that edge its inverter charges
+# a_n: each edge's energy, less that output's C x VDD^2, is that output's rise_power.
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "slow_rbcs_1p08V_125C"])
+@pytest.mark.parametrize("rising, pin", [(True, "Y"), (False, "Y_N")])
+def test_c2m_edge_energy_is_the_liberty_entry(tmp_path, corner, rising, pin):
+    e, vdd = c2m_edge_energy(tmp_path, corner, rising)
+    want = e - LOAD_PF * 1e-12 * vdd * vdd
+    got = energy_entry(liberty_text(corner), pin, "A", "mcml_c2m_1")
     assert abs(got - want) <= 0.15 * abs(want) + 0.3e-15, (got, want)

@@ -170,3 +170,83 @@ def test_dlat_table_without_lower_pair_draws_nothing(tmp_path):
     r, out = generate(tmp_path, table, cell="mcml_dlat_1", pcells=False)
     assert r.returncode != 0
     assert "no lower" in r.stderr
+
+
+# The CMOS-to-MCML converter: the buffer with an inverter making a_n from A inside the cell
+C2M = (HEADER + "mcml_c2m_1,tail,sg13_lv_nmos,2,0.52,0.96\n"
+       "mcml_c2m_1,pair,sg13_lv_nmos,8,0.13,0.96\n"
+       "mcml_c2m_1,load,sg13_lv_pmos,4,0.13,0.58\n"
+       "mcml_c2m_1,rload,rppd,6,1.20,0.50\n"
+       "mcml_c2m_1,inv_n,sg13_lv_nmos,2,0.13,0.74\n"
+       "mcml_c2m_1,inv_p,sg13_lv_pmos,4,0.13,0.58\n")
+
+
+def test_c2m_table_draws_with_a_n_inside(tmp_path):
+    import klayout.db as db
+    r, out = generate(tmp_path, C2M, cell="mcml_c2m_1")
+    assert r.returncode == 0, r.stderr
+    # Axis: NMOS strip half 5.13, gap 0.21, inverter NMOS 1.32 and the resistor column 5.11:
+    # 11.77, up to 50 half sites of 0.24, where the pads keep apart. Then the strip's other
+    # half and its column, 10.24: 22.24, rounded up to 47 sites.
+    assert "22.56 x 3.78 um" in r.stdout
+    ly = db.Layout()
+    ly.read(str(out))
+    labels = {s.text.string for li in ly.layer_indexes()
+              for s in ly.top_cell().shapes(li).each() if s.is_text()}
+    assert labels == {"A", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"}
+
+
+@pytest.mark.parametrize("table, says", [
+    ("".join(ln + "\n" for ln in C2M.splitlines() if ",inv_n," not in ln), "no inv_n"),
+    ("".join(ln + "\n" for ln in C2M.splitlines() if ",inv_p," not in ln), "no inv_p"),
+    (C2M.replace("inv_n,sg13_lv_nmos,2,", "inv_n,sg13_lv_nmos,3,"), "inv_n ng must be even"),
+    (C2M.replace("inv_p,sg13_lv_pmos", "inv_p,sg13_lv_nmos"), "inv_p must be the kit's sg13_lv_pmos"),
+])
+def test_c2m_bad_inverter_draws_nothing(tmp_path, table, says):
+    r, out = generate(tmp_path, table, cell="mcml_c2m_1", pcells=False)
+    assert r.returncode != 0
+    assert says in r.stderr
+    assert not out.exists()
+
+
+
+# The MCML-to-CMOS converter: the pair on the axis, the inverter's column to its left
+M2C = (HEADER + "mcml_m2c_1,tail,sg13_lv_nmos,2,0.52,0.96\n"
+       "mcml_m2c_1,pair,sg13_lv_nmos,2,0.13,0.96\n"
+       "mcml_m2c_1,mirror,sg13_lv_pmos,2,0.13,0.58\n"
+       "mcml_m2c_1,inv_n,sg13_lv_nmos,2,0.13,0.37\n"
+       "mcml_m2c_1,inv_p,sg13_lv_pmos,2,0.13,0.58\n")
+
+
+def test_m2c_table_draws_with_symmetric_inputs(tmp_path):
+    import klayout.db as db
+    r, out = generate(tmp_path, M2C, cell="mcml_m2c_1")
+    assert r.returncode == 0, r.stderr
+    # Half width: NMOS strip 2.07 (tail halves and two 2-finger pair devices), gap 0.30,
+    # inverter 1.32, keep-out 0.55: 4.24, rounded up to 18 half sites of 0.24.
+    assert "8.64 x 3.78 um" in r.stdout
+    ly = db.Layout()
+    ly.read(str(out))
+    top = ly.top_cell()
+    pins = {}
+    for s in top.shapes(ly.find_layer(10, 25)).each():
+        if s.is_text():
+            pins[s.text.string] = s.text.x
+    assert set(pins) == {"A", "A_N", "Y", "VBN", "VBP"}
+    assert pins["A"] + pins["A_N"] == 8640
+    assert pins["Y"] < pins["A"]
+
+
+@pytest.mark.parametrize("edit, says", [
+    (("mirror,sg13_lv_pmos,2,", "mirror,sg13_lv_pmos,4,"), "mirror ng must equal pair ng"),
+    (("inv_p,sg13_lv_pmos,2,", "inv_p,sg13_lv_pmos,4,"), "inv_n and inv_p share their gates"),
+    (("inv_n,sg13_lv_nmos,2,0.13,0.37\nmcml_m2c_1,inv_p,sg13_lv_pmos,2,",
+      "inv_n,sg13_lv_nmos,4,0.13,0.37\nmcml_m2c_1,inv_p,sg13_lv_pmos,4,"), "inverter ng must be 2"),
+    (("inv_p,sg13_lv_pmos,2,0.13,0.58", "inv_p,sg13_lv_pmos,2,0.13,0.50"), "one finger width"),
+    (("mcml_m2c_1,mirror,sg13_lv_pmos,2,0.13,0.58\n", ""), "no mirror"),
+])
+def test_m2c_bad_table_draws_nothing(tmp_path, edit, says):
+    r, out = generate(tmp_path, M2C.replace(*edit), cell="mcml_m2c_1", pcells=False)
+    assert r.returncode != 0
+    assert says in r.stderr
+    assert not out.exists()

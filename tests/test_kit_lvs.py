@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["mcml_buf_1", "mcml_and2_1", "mcml_dlat_1"]
+CELLS = ["mcml_buf_1", "mcml_and2_1", "mcml_dlat_1", "mcml_c2m_1", "mcml_m2c_1"]
 
 
 def run_lvs(tmp_path, cell, cdl):

@@ -83,3 +83,30 @@ def test_garbled_database_fails(tmp_path):
     r = subprocess.run(["openroad", "-python", "-exit", str(ROOT / "ensteer/netcheck.py"),
                         str(bad)], capture_output=True, text=True, timeout=120)
     assert r.returncode != 0
+
+
+# converters: a CMOS pin's net may reach kit cells, never an MCML pin
+def converter_nets(extra):
+    return {"cin": {"pins": [("cb", "sg13g2_buf_1", "X", "SIGNAL"),
+                             ("uc", "mcml_c2m_1", "A", "SIGNAL")] + extra, "ports": []}}
+
+
+def test_c2m_cmos_input_may_be_buffered():
+    assert netcheck.check(converter_nets([])) == ([], 0, 0)
+
+
+def test_c2m_cmos_input_on_an_mcml_pin_fails():
+    bad, _, _ = netcheck.check(converter_nets([("ub", "mcml_buf_1", "A", "SIGNAL")]))
+    assert bad == ["cin: CMOS net of mcml_c2m_1 uc/A reaches mcml_buf_1 ub/A"]
+
+
+def test_c2m_mcml_output_may_not_be_buffered():
+    nets = {"p": {"pins": [("uc", "mcml_c2m_1", "Y", "SIGNAL"),
+                           ("cb", "sg13g2_buf_1", "A", "SIGNAL")], "ports": []}}
+    assert netcheck.check(nets)[0] == ["p: MCML-level net reaches sg13g2_buf_1 cb/A"]
+
+
+def test_m2c_cmos_output_reaches_a_kit_latch():
+    nets = {"y": {"pins": [("um", "mcml_m2c_1", "Y", "SIGNAL"),
+                           ("cl", "sg13g2_dlhq_1", "D", "SIGNAL")], "ports": []}}
+    assert netcheck.check(nets) == ([], 0, 0)

@@ -7,16 +7,18 @@ Scaled CMOS" (IEEE Transactions on VLSI Systems, 2015), cited below as *the stud
 our own, for `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd`, measured after extraction.
 
 Built so far: the one-row template; `mcml_buf_1`, `mcml_and2_1` (the study's universal gate
-wired as AND2 / NAND2) and `mcml_dlat_1` (the D-latch, the same gate with a cross-coupled hold
-pair) on the operating point of revision 2 of the plan (a PMOS load linearised
+wired as AND2 / NAND2), `mcml_dlat_1` (the D-latch, the same gate with a cross-coupled hold
+pair) and the converters `mcml_c2m_1` (CMOS to MCML) and `mcml_m2c_1` (MCML to CMOS) on the
+operating point of revision 2 of the plan (a PMOS load linearised
 by a parallel rppd, 0.45 V of swing at 100 uA), each with every view (layout, schematic, LEF,
 extracted netlist, Liberty at three corners, Verilog with delays from Liberty, CDL for the kit's
 LVS deck) and a datasheet against the kit's nearest cell ([mcml_buf_1](doc/datasheets/mcml_buf_1.md),
-[mcml_and2_1](doc/datasheets/mcml_and2_1.md), [mcml_dlat_1](doc/datasheets/mcml_dlat_1.md));
+[mcml_and2_1](doc/datasheets/mcml_and2_1.md), [mcml_dlat_1](doc/datasheets/mcml_dlat_1.md),
+[mcml_c2m_1](doc/datasheets/mcml_c2m_1.md), [mcml_m2c_1](doc/datasheets/mcml_m2c_1.md));
 the reference-bias fixture; the specification's
 rows with their benches at three corners; the routed block, where OpenROAD places and routes
-an abutting cluster of buffers, the AND2 and the latch beside kit cells, with the project's
-own net check; the path bench; the divide-by-two bench of two latches against the kit's
+an abutting cluster from the C2M through buffers, the AND2 and the latch to the M2C, each
+converter abutting a kit buffer and a kit latch, with the project's own net check; the path bench; the divide-by-two bench of two latches against the kit's
 flip-flop; six planted faults. Everything else of the plan is listed, with its reason, in
 [`signoff/pending`](signoff/pending).
 
@@ -55,19 +57,20 @@ includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock (m
 rsync command that `signoff help project` gives); `signoff run` compares the two when the
 shared folder lies beside the checkout, and reports `lock` as N/A without it.
 
-Run of 2026-12-20 (`signoff run` on the working tree of the latch's landing, after `make`,
+Run of 2026-12-20 (`signoff run` on the working tree of the converters' landing, after `make`,
 the shared folder beside it): **SIGNOFF OPEN**. Twelve checks pass (`goals` has nothing to
 judge): `lock`, `drc`, `abutment` (with the kit's cells), `lvs`, `pex`, `lef`, `original`,
-`routed`, `logic` (37 items, the latch's included), `liberty`, `rebuilt` (three LEF, three
-Liberty files, three Verilog models, the CDL) and `faults` (6 planted faults caught). `spec`
-passes 22 of its 23 rows at three corners, the latch's 8 among them; the other is
+`routed` (every row cell in the block), `logic` (55 items over the five cells), `liberty`,
+`rebuilt` (five LEF, three Liberty files, five Verilog models, the CDL) and `faults` (6
+planted faults caught). `spec` passes 30 of its 31 rows at three corners; the other is
 `path_error`, the path bench's row, open on the pending list with its figures (section "Whole
-paths"). `arcs` passes 576 of its 581 items, every one of the latch's; the other 5 are the
-AND2's energy items, open on the pending list with a `tool:` reason (what was seen, and the
-project's own check that stands in: `tests/test_energy.py`). The buffer alone was signed off
-with SIGNOFF PASS in the run of 2026-12-19 (commit "README: whole CI minutes on two cores for
-the revision 2 buffer"). `signoff/pending` also holds every cell, view, bench, study, check and
-fault not built yet under the project's own `plan:` keys, so no release is cut.
+paths"). `arcs` passes 717 of its 725 items. The other 8 are energy items, 5 of the AND2 and 3
+of the CMOS-to-MCML converter's Y, each open on the pending list with a `tool:` reason (what was
+seen, and the project's own check that stands in: `tests/test_energy.py`). The buffer alone
+was signed off with SIGNOFF PASS in the run of 2026-12-19 (commit "README: whole CI minutes on
+two cores for the revision 2 buffer"). `signoff/pending` also holds every cell, view, bench,
+study, check and fault not built yet under the project's own `plan:` keys, so no release is
+cut.
 
 The table below gives the 14 checks of a `cells` configuration, one line each, as they stand
 in the run named above.
@@ -84,7 +87,7 @@ in the run named above.
 | `routed` | the routed block uses every row cell as drawn, and its GDS passes DRC and LVS | pass |
 | `logic` | the transistors do what the Verilog and Liberty functions say, at the weakest levels | pass |
 | `liberty` | OpenSTA and Yosys read the Liberty, which agrees with the other views | pass |
-| `arcs` | Liberty delays, slews, constraints, capacitances, leakage and energy against fresh ngspice runs | open: 5 energy items of `mcml_and2_1` |
+| `arcs` | Liberty delays, slews, constraints, capacitances, leakage and energy against fresh ngspice runs | open: 5 energy items of `mcml_and2_1`, 3 of `mcml_c2m_1` |
 | `spec` | every binding row at every corner on the extracted netlists | open: `path_error` |
 | `rebuilt` | committed LEF, Liberty, Verilog and CDL equal the ones just built | pass |
 | `faults` | each planted fault turns its named item from pass to fail | pass |
@@ -160,8 +163,9 @@ section 15, gives every state).
 The latch carries the AND2's rows under `dlat_*`, over its two transparent states (CLK = 1,
 either D) and its two hold states (CLK = 0, either Q held with D at the other level), and one
 row more, `dlat_hold_margin`: the held levels' margins with D opposing what is held. The table
-below gives each row's worst value in `signoff sim` of 2026-12-20 on the extracted latch, on a
-scratch configuration with the latch added before it joined the library.
+below gives each row's worst value in the `signoff run` of 2026-12-20 on the latch's landing
+(commit "mcml_dlat_1 joins the library..."), the same to the digits shown as the earlier
+`signoff sim` on a scratch configuration.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | slow_rbcs_1p08V_125C |
 |---|---|---|---|
@@ -174,7 +178,25 @@ scratch configuration with the latch added before it joined the library.
 | dlat_tail_current (90 to 110 uA) | 98.6 uA | 96.3 uA | 96.3 uA |
 | dlat_tail_match (0.95 to 1.05) | 0.987 | 0.965 | 0.965 |
 
-The fixture serves all three cells. The bias comes from the reference-bias fixture `benches/refbias.spice`
+The converters carry rows of their own, binding at every corner. The CMOS-to-MCML converter's
+MCML side keeps the buffer's rows under `c2m_*`, with A at each rail. The MCML-to-CMOS
+converter's CMOS output must come within 10 % of each rail with its input at the weakest
+levels and 8 fF on Y, and its duty cycle at 2 Gb/s, a 1010 pattern with 30 ps edges, read at
+half VDD, must lie within 45 to 55 % (`benches/duty_m2c.sp`). The table below gives each row's
+worst value in the `signoff run` of 2026-12-20 on the converters' landing.
+
+| row | typ_1p20V_25C | slow_1p08V_125C | slow_rbcs_1p08V_125C |
+|---|---|---|---|
+| c2m_level_margin (at least 0 mV) | 39.0 mV | 39.0 mV | 39.0 mV |
+| c2m_swing (0.347 to 0.495 V) | 0.4475 V | 0.4650 V | 0.4634 V |
+| c2m_vbp (0.15 to 0.85 V) | 0.622 V | 0.448 V | 0.532 V |
+| c2m_tail_current (90 to 110 uA) | 99.0 uA | 101.8 uA | 101.8 uA |
+| c2m_tail_match (0.95 to 1.05) | 0.991 | 1.021 | 1.021 |
+| m2c_out_high (at least 0.9 of VDD) | 1.000 | 1.000 | 1.000 |
+| m2c_out_low (at most 0.1 of VDD) | 0.000 | 0.000 | 0.000 |
+| m2c_duty (45 to 55 %) | 48.9 % | 51.7 % | 51.7 % |
+
+The fixture serves all five cells. The bias comes from the reference-bias fixture `benches/refbias.spice`
 (`mcml_refbias`), a two-level replica (load, upper and lower switch on, tail) with two ideal
 amplifiers: one (gain 200) holds the replica's output at VDD - 0.45 V through VBP, the other (2 V
 per uA) holds the replica's tail at the 100 uA reference through VBN. Each is bounded to 0.1 to
@@ -244,7 +266,7 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 | VBN track | Metal2, y 0.41 to 0.61 (centre 0.51), 0.20 wide, full width | plan start 0.84. VBN lands on the tail-gate contacts under the NMOS row; the row starts at 0.78 because the Metal1 strap that joins the tail drains must keep 0.22 (M1.e, rail wider than 0.3 over more than 1 um) from VSS: first drawing of 2026-12-19, `signoff run --only drc`, M1.e at (2.68, 0.31) |
 | VBP track | Metal2, y 2.38 to 2.58 (centre 2.48), 0.20 wide, full width | plan start 2.94. VBP lands on the load-gate contacts under the PMOS row, whose top is held at 3.30 by pSD.i (0.30 pSD over a PFET gate, pSD ending 0.03 below the ntap): same run, pSD.i at (1.365, 3.49) |
 | track pitch | 1.97 between the bias tracks; neither is on the 0.42 Metal2 y-grid of the flow's tracks | the routed block (Ensteer architecture, section 6) proves pin access |
-| bias pins in the LEF | each bias track is given as a pin over 0.96 at each end of the cell and as OBS between, with SHAPE ABUTMENT (`ensteer/lef.py`) | detailed routing's pin access tries every track along a full-length pin. With the latch in the block it took 10.0 min in global route and as long again in detailed route (run of 2026-12-20); one `mcml_buf_1` alone took 23.5 s against 2.3 s with end pins (OpenROAD `pin_access` on one thread, 2026-12-20) |
+| bias pins in the LEF | each bias track is given as a pin 0.96 long at the cell's middle and as OBS either side (`ensteer/lef.py`), so the router takes each cell's rail its own route | detailed routing's pin access tries every track along a full-length pin. With the latch in the block it took 10.0 min in global route and as long again in detailed route (run of 2026-12-20); one `mcml_buf_1` alone took 23.5 s against 2.3 s with a pin at each end (OpenROAD `pin_access`, single thread, 2026-12-20). With pins at the ends the router bridged each abutment with a wire of its own and, with the converters in the block, failed to close VBN between a buffer and the latch (DRT-0206); with the middle pin the block routes and pin access takes 16 s (runs of 2026-12-20) |
 | signal pins | Metal2, vertical, 0.20 wide, y 0.82 to 2.17, on x = 0.24 + 0.48 k. Two-level cells join their inner nodes s and sn on two Metal2 straps inside the row (y 0.85 to 1.05 and 1.26 to 1.46), so their pins stand above them, y 1.67 to 2.17, 0.30 wide | 0.21 (M2.b) from each bias track and strap; the short pin's width keeps M2.d (0.144 um2): `mcml_and2_1`'s first drawing, 0.20 wide, failed it (`signoff run --only drc`, 2026-12-19) |
 | pin pairs | each pair mirror-symmetric about the cell's axis: `mcml_buf_1` has Y_N / Y at axis -/+ 0.48 and A / A_N at axis -/+ 4.32; `mcml_and2_1` has A / A_N at -/+ 14.88, Y_N / Y at -/+ 10.08, B / B_N at -/+ 4.32 | plan: a pair on neighbouring tracks. The input contact sits over the shared tail/pair diffusion beside the pair's outer gate; on neighbouring tracks it would need a gate bar over the tail finger, which has no room for Gat.b (0.18) against that finger's 0.18 end cap in this row |
 | device rows | NMOS Activ from y 0.78, fingers up to 0.96; PMOS Activ down from y 3.30, fingers up to 0.58 | set by the tracks, contacts and pSD.i above |
@@ -257,7 +279,7 @@ start (Ensteer architecture, section 3), the last column says why and names the 
 | devices | the kit's SG13_dev `nmos`, `pmos` and `rppd` PCells (numeric parameters in metres), transistors sharing one diffusion with their neighbours, flattened into one cell; sizes from `layout/sizes.csv` | |
 | boundary | prBoundary (189/4) at (0, 0, W, 3.78) | |
 | labels | every port on its metal's pin purpose (8/2, 10/2) with a label on 8/25, 10/25, in the top cell | |
-| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters, each cell in its row's orientation; each cluster's VBN and VBP are joined to the block's bias nets by routing (later by `mcml_biastap_1` at the cluster's ends). Every net on an MCML pin is dont_touch and ports are not buffered, so no CMOS cell lands on it; the MCML instances themselves are not dont_touch, since the flow's `global_connect` skips such instances and leaves their supplies open | routed block, run of 2026-12-20: four buffers, the AND2 and the latch abutting in an MX row, `routed` DRC and LVS clean; the first runs placed the cluster R0 in an MX row (NW.c, NW.d, LVS rails crossed) and marked the instances dont_touch (LVS: supplies open) |
+| clusters | the bias tracks continue only across MCML cells that abut; kit cells and the flow's fillers carry no Metal2 and break them. In a block, MCML cells stand in abutting clusters, each cell in its row's orientation; each cell's VBN and VBP pin is joined to the block's bias nets by routing, beside the abutting tracks (later by `mcml_biastap_1` at the cluster's ends). Every net on an MCML pin is dont_touch and ports are not buffered, so no CMOS cell lands on it; the MCML instances themselves are not dont_touch, since the flow's `global_connect` skips such instances and leaves their supplies open | routed block, runs of 2026-12-20: the C2M, three buffers, the AND2, the latch and the M2C abutting in an MX row with a kit buffer and a kit latch abutting each converter, `routed` DRC and LVS clean; the first runs placed the cluster R0 in an MX row (NW.c, NW.d, LVS rails crossed) and marked the instances dont_touch (LVS: supplies open) |
 
 ## Cells
 
@@ -268,6 +290,8 @@ The table below lists the library's cells with their size against the kit's near
 | `mcml_buf_1` | Y = A, Y_N = !A (the study, Fig. 1(b)) | 20.64 x 3.78 | 78.02 (signoff `lvs` figure, run of 2026-12-19) | `sg13g2_buf_1`: 1.92 x 3.78 = 7.26 um2 (kit LEF), 10.7 times smaller | every view; every check passes at three corners; [datasheet](doc/datasheets/mcml_buf_1.md) |
 | `mcml_and2_1` | Y = A & B, Y_N = NAND (the study, Fig. 1(c), universal gate) | 40.80 x 3.78 | 154.22 (signoff `lvs` figure, run of 2026-12-20) | `sg13g2_and2_1`: 2.40 x 3.78 = 9.07 um2 (kit LEF), 17.0 times smaller | every view; every check at three corners but 5 energy items of `arcs`, open; [datasheet](doc/datasheets/mcml_and2_1.md) |
 | `mcml_dlat_1` | Q = D while CLK = 1, held while CLK = 0 (the study, Fig. 1(d)) | 40.80 x 3.78 | 154.22 (signoff `lvs` figure, run of 2026-12-20) | `sg13g2_dlhq_1`: 30.84 um2 (kit LEF), 5.0 times smaller | every view; every check passes at three corners; [datasheet](doc/datasheets/mcml_dlat_1.md) |
+| `mcml_c2m_1` | Y = A, Y_N = !A, from a CMOS input A (the study, Fig. 1(f)) | 22.56 x 3.78 | 85.28 (signoff `lvs` figure, run of 2026-12-20) | `sg13g2_buf_1`: 7.26 um2 (kit LEF), 11.7 times smaller | every view; every check at three corners but its 3 energy items of `arcs` for Y, open with a `tool:` reason; [datasheet](doc/datasheets/mcml_c2m_1.md) |
+| `mcml_m2c_1` | Y = A, a CMOS output from the pair A / A_N (the study, Fig. 1(e)) | 8.64 x 3.78 | 32.66 (signoff `lvs` figure, run of 2026-12-20) | `sg13g2_buf_1`: 7.26 um2 (kit LEF), 4.5 times smaller | every view; every check passes at three corners; [datasheet](doc/datasheets/mcml_m2c_1.md) |
 
 From the datasheet (run of 2026-12-19, tt, 30 ps input slew, 8 fF on each output): delay 59 /
 60 ps (rise / fall) against 72 / 73 ps for `sg13g2_buf_1`, and 59 / 64 ps at ss against 109 /
@@ -314,6 +338,28 @@ against 2.768, 1.673 and 1.673 GHz for `sg13g2_dfrbp_1` (Q_N to D) on the same b
 latch's own Liberty gives 1 / (2 (tcq + tsu)) = 1.617 GHz at typ_1p20V_25C, 3 % from the
 bench. The MCML divider stops where its output's 0 stays above the weakest 0.
 
+The converters connect the library to the kit's CMOS cells (Ensteer architecture, section
+2.6). `mcml_c2m_1` is the buffer with a CMOS inverter (2 x 0.74 / 0.13 NMOS, 4 x 0.58 / 0.13
+PMOS, the kit's `sg13g2_inv_2` in this row's fingers) that makes A_N from A, so that the pair is
+driven rail to rail (`layout/mcml_buf.rb` with its inverter option). Its output edges come in
+two steps, half as A moves and the rest as A_N follows 20 to 25 ps later. `mcml_m2c_1`
+(`layout/mcml_m2c.rb`) is an NMOS pair of 2 x 0.96 / 0.13 on the library's tail, with a PMOS
+mirror of 2 x 0.58 / 0.13 whose diode sits on A_N's side, and one inverter to Y. Its gain at
+balance is 3.3 at typ and 2.7 at ss on the schematic, well inside the study's limit of about
+ten, and its VBP only passes through on the template's track. The sizes come from
+`study/converters/` (schematic decks, 2026-12-20, eleven variants). Its static current is 71 to
+88 uA at typ (the static bench of the datasheet run of 2026-12-20), under the library's 100 uA,
+because at the weakest levels its tail runs in triode in both input states.
+
+The converters' datasheets (`ensteer/converter_sheet.py`, `ensteer/converter_bench.py`) set
+each beside `sg13g2_buf_1` and the transparent `sg13g2_dlhq_1` on the same delay, energy,
+rate and static benches. In their run of 2026-12-20 at typ_1p20V_25C (30 ps, 8 fF), the C2M
+takes 111.5 / 91.1 ps (output rise / fall) and the M2C 120.4 / 102.8 ps, against 72.0 / 72.9 ps
+for `sg13g2_buf_1` and 203.3 / 177.0 ps for `sg13g2_dlhq_1`. At 2 Gb/s they take 65.0 and 51.9
+fJ a bit against 6.0 and 12.6 fJ, and they toggle up to 3.53 and 4.09 GHz against 7.10 and
+2.35 GHz. The C2M's input A takes 17.8 fF and the M2C's A and A_N 7.2 and 3.5 fF, against 2.3
+fF for the kit cells' inputs.
+
 `mcml_buf_1` sizes (`layout/sizes.csv`, from the swing study): tail 2 x 0.96 / 0.52 um (two
 halves), pair 8 x 0.96 / 0.13 um each side, loads 4 x 0.58 / 0.13 um each side, each in
 parallel with an rppd of 6 legs of 1.20 x 0.50 um. The two resistor columns take 42 % of the
@@ -326,29 +372,35 @@ buffer's loads and resistor columns.
 
 ## CI time
 
-The table below gives the minutes of each step of `.ci/run` on a clean clone of commit "Views,
-datasheets and pictures from the run after the NWell change", with the shared folder beside
-it, under `taskset -c 0,1` on this machine, 2026-12-20, read off the timed line each step of
-the Makefile prints. A step not built yet has no figure.
+The table below gives the minutes of each step of `.ci/run` on a clean clone of commit
+"mcml_dlat_1 joins the library...", with the shared folder beside it, under `taskset -c 0,1`
+on this machine, 2026-12-20, read off the timed line each step of the Makefile prints. Other
+jobs ran on the machine's other cores during that run (two drawing and sizing runs and the
+converters' first characterisation), so the figures are upper bounds. A step not built yet
+has no figure. The lines marked as measured alone were taken before their part landed, under
+`taskset -c 0,1`, while other jobs ran on the other cores.
 
 | step | minutes |
 |---|---|
 | install (`pip install -r requirements.txt`; Debian `make` already present) | 0.03 |
-| layouts (`make gds`, two cells) | 0.07 |
+| layouts (`make gds`, three cells) | 0.23 |
 | LEF | 0.02 |
-| extraction (`signoff extract`, the library's cells and the two kit cells) | 0.03 |
-| characterisation (3 corners: 51 ngspice runs, 450 transients, 2 workers) | 1.92 |
-| Liberty, Verilog and CDL | 0.02 |
-| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner, 2 workers), run of commit "Path bench: OpenSTA against ngspice on chains..." while other jobs ran on the machine's other cores | 2.47 |
-| characterisation of the latch alone (`ensteer/latch.py`, 3 corners, 2 workers: 11 ngspice runs and 16 constraint steps of 6 decks a corner), measured before the latch landed, under `taskset -c 0,1` on 2026-12-20 while the routed block ran on the other cores | 10.68 |
-| divider bench (`ensteer/divider.py` alone, 3 corners, 6 searches of 10 transients, 2 workers), measured before the latch landed, under `taskset -c 0,1` on 2026-12-20 while the routed block ran on the other cores | 5.73 |
-| routed block (ORFS on 2 cores, 5 MCML and 3 kit cells; pin access takes about 5 min in global route and again in detailed route) | 9.42 |
-| unit tests (`pytest`, 330 tests, with the kit's LVS on both cells and the AND2 energy runs) | 1.43 |
-| own net check on the linked and the routed block | 0.02 |
-| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 5 planted faults | 3.08 |
-| datasheet benches (PRBS, toggle-rate bisection, transfer curves, pictures, cross-checks, the kit cells, three corners) | 2.12 |
+| extraction (`signoff extract`, the library's cells and the four kit cells) | 0.10 |
+| characterisation (3 corners, 2 workers: the buffer and the AND2 by `ensteer/characterise.py`, the latch by `ensteer/latch.py`) | 16.82 |
+| characterisation of the latch alone (11 ngspice runs and 16 constraint steps of 6 decks a corner), measured before it landed | 10.68 |
+| characterisation of the converters alone (`ensteer/characterise.py`, 2 cells, 3 corners, 2 workers), measured before they landed, under `taskset -c 0,1` on 2026-12-20 while the sign-off ran on the other cores | 1.62 |
+| Liberty, Verilog and CDL | 0.05 |
+| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner, 2 workers) | 2.37 |
+| divider bench (`make divider`, 3 corners, 6 searches of 10 transients, 2 workers) | 6.40 |
+| divider bench alone (`ensteer/divider.py`), measured before the latch landed | 5.73 |
+| routed block (ORFS on 2 cores, 6 MCML and 3 kit cells, the bias rails given as end pins in the LEF) | 2.27 |
+| unit tests (`pytest`, 433 tests, with the kit's LVS on three cells and the AND2 energy runs) | 3.08 |
+| own net check on the linked and the routed block | 0.03 |
+| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 11.90 |
+| datasheets (the buffer's and the AND2's benches, then the latch's delay, constraint and energy benches with the kit latch, three corners) | 9.13 |
+| the converters' datasheets alone (`ensteer/converter_sheet.py`, both cells and the two kit cells, three corners, 2 workers), measured before they landed, under `taskset -c 0,1` on 2026-12-20 while the other datasheets ran on the other cores | 3.38 |
 | own DRC decks | not built |
-| whole `.ci/run` on a clean clone (`make test` 18.12 of it) | 18.15 |
+| whole `.ci/run` on a clean clone (`make test` 50.03 of it) | 50.07 |
 
 Not in CI: the swing study (`study/swing/run.sh`; its revision 2 decks `s7` to `s11` take 3.8
 min), the extracted variants (`study/swing/extracted.sh`, about 0.45 min a variant) and the
@@ -358,14 +410,15 @@ review probes (`benches/review/run.sh`), each reported in its document.
 
 | folder | holds |
 |---|---|
-| `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb`, `mcml_ugate.rb` (the universal gate, with a wiring for each use), `mcml_dlat.rb` (the D-latch's wiring), `gen.rb` (entry), `sizes.csv`, `probes/` |
+| `layout/` | KLayout Ruby: `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb` (the buffer, and with its inverter the CMOS-to-MCML converter), `mcml_ugate.rb` (the universal gate, with a wiring for each use), `mcml_dlat.rb` (the D-latch's wiring), `mcml_m2c.rb` (the MCML-to-CMOS converter), `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `latch_sheet.py` (the latch's datasheet benches and sheet) |
-| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp`, `gain_and2.sp`, `dc_dlat.sp` and `gain_dlat.sp`; `divider/`: the two divide-by-two decks; `paths/`: the path bench's chain netlists and its generated deck `chains.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
+| `ensteer/` | Python drivers: `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `latch_sheet.py` (the latch's datasheet benches and sheet), `converter_bench.py` and `converter_sheet.py` (the converters') |
+| `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp`, `gain_and2.sp`, `dc_dlat.sp`, `gain_dlat.sp`, `dc_c2m.sp`, `dc_m2c.sp` and `duty_m2c.sp`; `divider/`: the two divide-by-two decks; `paths/`: the path bench's chain netlists and its generated deck `chains.sp`; `review/`: the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
 | `study/swing/` | the swing study's decks, `extracted.sh` for drawn variants and `runs/` with their printed lines ([doc/swing-study.md](doc/swing-study.md)) |
+| `study/converters/` | the converters' first schematic decks: `c2m_first.sp` and the M2C's sizing decks `m2c_sizing_tt.sp` and `m2c_sizing_ss.sp` with their shared body |
 | `study/paths/` | `levers.py`, the path bench under each characterisation lever, and `runs/` with its printed lines ([doc/path-study.md](doc/path-study.md)) |
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, generated by `ensteer/lef.py`, `liberty.py`, `verilog.py`, `cdl.py` (`make views`; each says so in its header), held to the built ones by `[[rebuilt]]`; the kit's own LVS deck matches each cell's layout to the CDL (`tests/test_kit_lvs.py`) |
-| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `ensteer/datasheet.py` and, for the latch, `ensteer/latch_sheet.py`) |
+| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `ensteer/datasheet.py`, `ensteer/latch_sheet.py` and `ensteer/converter_sheet.py`) |
 | `block/` | the routed block: structural netlist, ORFS configuration, the cluster placement hook, the link-only script for the faults |
 | `tests/` | pytest; `tests/cases/` for inputs the tests build; `tests/fixtures/` for files taken from a tool's run (an OpenSTA report); `tests/faults/` for planted-fault patches |

@@ -136,6 +136,14 @@ several values at a corner (outputs or input states), the least and greatest are
 | `vbp` | 0.6224 | 0.4484 | 0.5317 | at least 0.15, at most 0.85 | pass |
 | `tail_current` | 98.22 | 99.76 | 99.75 | at least 90, at most 110 | pass |
 | `tail_match` | 0.9833 | 1 | 1 | at least 0.95, at most 1.05 | pass |
+| `c2m_swing` | 0.4475 | 0.465 | 0.4634 | at least 0.347, at most 0.495 | pass |
+| `c2m_level_margin` | 38.97 .. 61.55 | 38.96 .. 79.03 | 38.97 .. 77.48 | at least 0 | pass |
+| `c2m_vbp` | 0.6224 | 0.4484 | 0.5317 | at least 0.15, at most 0.85 | pass |
+| `c2m_tail_current` | 99.01 | 101.8 | 101.8 | at least 90, at most 110 | pass |
+| `c2m_tail_match` | 0.9913 | 1.021 | 1.021 | at least 0.95, at most 1.05 | pass |
+| `m2c_out_high` | 1 | 1 | 1 | at least 0.9 | pass |
+| `m2c_out_low` | 1.72e-05 | 1.576e-05 | 1.576e-05 | at most 0.1 | pass |
+| `m2c_duty` | 48.95 | 51.75 | 51.75 | at least 45, at most 55 | pass |
 
 ## 6. Cross-checks
 
