@@ -3,13 +3,13 @@
 # -----------------------------------------------------------------------------
 """Delay, energy per bit, highest rate and static current of a one-input cell."""
 
-import math
 from pathlib import Path
 
 from ensteer import characterise as ch
 from ensteer import measure, ngspice
+from ensteer import datasheet as ds
 from ensteer.datasheet import OPTIONS, prbs7
-from ensteer.latch_bench import BenchError, edge_delay, edges
+from ensteer.latch_bench import BenchError, edge_delay, edges, netlist_ports
 
 ROOT     = Path(__file__).resolve().parents[1]
 SLEW_NS  = 0.03
@@ -52,24 +52,15 @@ class Element:
         self.name = name
         self.corner = corner
         self.vdd = corner["vdd"]
-        self.netlist = Path(folder) / f"{name}.spice"
-        if not self.netlist.is_file():
-            raise BenchError(f"no extracted netlist {self.netlist} (make extract)")
-        try:
-            self.ports = ch.subckt_ports(self.netlist, name)
-        except ch.CharError as e:
-            raise BenchError(str(e)) from None
         e = ELEMENTS[name]
         self.input, self.input_n = e["input"]
         self.outputs = e["outputs"]
         self.held = e["held"]
         self.lo, self.hi = (0.0, self.vdd) if e["rail_in"] else ch.levels(self.vdd)
         self.rail_out = e["rail_out"]
-        self.biased = "VBN" in self.ports
         want = {self.input, *self.outputs, *self.held} | ({self.input_n} - {None})
-        missing = sorted(want - set(self.ports))
-        if missing:
-            raise BenchError(f"{self.netlist}: {name} has no pin {', '.join(missing)}")
+        self.netlist, self.ports = netlist_ports(name, folder, want)
+        self.biased = "VBN" in self.ports
 
     def deck(self, title, shape, load_pf, analysis):
         """A deck with the input driven by shape [(t in s, 0 or 1)], complement the other way."""
@@ -204,20 +195,9 @@ def toggles(element, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=TOGGLE_P
 
 
 def highest_rate(element, work, bounds=RATE_BOUNDS_HZ, steps=RATE_STEPS):
-    """(highest toggling frequency, lowest failing one) in Hz by bisection on a log scale; the
-    lower bound must pass and the upper fail."""
-    lo, hi = bounds
-    if not toggles(element, Path(work) / "low", lo):
-        raise BenchError(f"{element.name} does not toggle at {lo / 1e9:g} GHz")
-    if toggles(element, Path(work) / "high", hi):
-        raise BenchError(f"{element.name} still toggles at {hi / 1e9:g} GHz")
-    for k in range(steps):
-        mid = math.sqrt(lo * hi)
-        if toggles(element, Path(work) / f"step{k}", mid):
-            lo = mid
-        else:
-            hi = mid
-    return lo, hi
+    """(highest toggling frequency, lowest failing one) in Hz, by the datasheets' bisection on
+    a log scale with this bench's judge; the lower bound must pass and the upper fail."""
+    return ds.toggle_rate(element, work, steps, bounds, toggles)
 
 
 # The static bench

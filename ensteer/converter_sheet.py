@@ -176,10 +176,7 @@ def make(name, out_dir, work_dir, kit_rows, jobs=1, rate_pair=None):
                        check_row["vdd"], rate_pair)
     from ensteer.liberty import lef_area
     area = {name: lef_area(lef), **{k: ds._kit_area(k) for k in KITS}}
-    items = {i.get("name"): i for i in report["checks"]["spec"].get("items", [])}
-    spec_table = [(full, [spec.get((full, cn)) for cn in corners], ds.limits_of(items, full),
-                   items.get(full, {}).get("status", "not in the report"))
-                  for full in own.values()]
+    spec_table = ds.spec_table_of(report, spec, own, corners)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     png = f"{name}_layout.png"
@@ -256,25 +253,13 @@ def render(name, run, rows, kit_rows, checks, area, spec_table, picture, work_di
     L.append("")
 
     # 3. Specification rows
-    L += ["## 3. Specification rows", ""]
-    L += para("The signoff run checked the converter's rows below on the extracted netlist. Where "
-              "a row gives several values at a corner, the least and greatest are shown.")
-    L += ["| row | " + " | ".join(corners) + " | limits | status |",
-          "|---|" + "---|" * len(corners) + "---|---|"]
-    for full, per, limits, status in spec_table:
-        L.append(f"| `{full}` | " + " | ".join(
-            ds._span(v, lambda x: f"{x:.4g}") if v else "none" for v in per)
-            + f" | {limits} | {status} |")
-    L.append("")
+    L += ds.spec_section("3. Specification rows", "converter", corners, spec_table)
 
     # 4. Cross-checks
     L += ["## 4. Cross-checks", ""]
     L += para(f"Each figure below is compared at {CHECK_CORNER} with a second calculation "
               "(Ensteer architecture, section 7).")
-    L += ["| figure | bench | second calculation | allowed | agrees |", "|---|---|---|---|---|"]
-    for fig, val, how, tol, ok in checks:
-        L.append(f"| {fig} | {val} | {how} | {tol} | {'yes' if ok else 'NO'} |")
-    L.append("")
+    L += ds.checks_lines(checks)
     check_row = next(r for r in rows if r["corner"] == CHECK_CORNER)
     tau, f_model = rc_rate(check_row)
     L += para("The gates' sheets also hold their toggle rate to one pole, 1 / (4 tau atanh 0.9) "
@@ -332,9 +317,7 @@ def main(argv=None):
         for k, name in enumerate(a.cell):
             path, checks = make(name, a.out, a.work, kit_rows, a.jobs, rate_pair if k == 0 else None)
             print(f"wrote {path}")
-            for fig, val, how, tol, ok in checks:
-                print(f"  cross-check {fig}: {val} against {how}: {'agrees' if ok else 'MISSES'}")
-                bad += not ok
+            bad += ds.print_checks(checks)
     except (ds.SheetError, lb.BenchError, ch.CharError, measure.MeasureError,
             ngspice.SpiceError, pictures.PictureError, cells.CellError, OSError, KeyError) as e:
         print(f"converter_sheet: {e}", file=sys.stderr)

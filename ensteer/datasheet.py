@@ -263,17 +263,19 @@ def _sample(t, y, x):
     return y[-1]
 
 
-def toggle_rate(cell, work, steps=TOGGLE_STEPS, bounds=TOGGLE_BOUNDS):
+def toggle_rate(cell, work, steps=TOGGLE_STEPS, bounds=TOGGLE_BOUNDS, toggles=None):
     """Highest passing frequency by geometric bisection, `steps` runs at most after the two
-    bounds; the lower bound must pass and the upper fail, else it is an error."""
+    bounds; the lower bound must pass and the upper fail, else it is an error. `toggles`
+    (cell, folder, f) judges one run, toggles_ok unless given."""
+    toggles = toggles or toggles_ok
     lo, hi = bounds
-    if not toggles_ok(cell, Path(work) / "lo", lo):
+    if not toggles(cell, Path(work) / "lo", lo):
         raise SheetError(f"{cell.name} does not toggle even at {lo:.3g} Hz")
-    if toggles_ok(cell, Path(work) / "hi", hi):
+    if toggles(cell, Path(work) / "hi", hi):
         raise SheetError(f"{cell.name} still toggles at {hi:.3g} Hz: raise the bound")
     for k in range(steps):
         mid = math.sqrt(lo * hi)
-        if toggles_ok(cell, Path(work) / f"b{k}", mid):
+        if toggles(cell, Path(work) / f"b{k}", mid):
             lo = mid
         else:
             hi = mid
@@ -952,6 +954,42 @@ def kit_corner(kit, desc, cname, corner, corners, work):
                 vdd=corner["vdd"])
 
 
+def spec_table_of(report, spec, rows, corners):
+    """[(row, [values a corner], limits, status)] of the rows {bare: row} in a signoff run."""
+    items = {i.get("name"): i for i in report["checks"]["spec"].get("items", [])}
+    return [(full, [spec.get((full, cn)) for cn in corners], limits_of(items, full),
+             items.get(full, {}).get("status", "not in the report")) for full in rows.values()]
+
+
+def spec_section(title, what, corners, table):
+    """A sheet's section of the cell's specification rows, as lines."""
+    L = [f"## {title}", ""]
+    L += _para(f"The signoff run checked the {what}'s rows below on the extracted netlist. Where "
+               "a row gives several values at a corner, the least and greatest are shown.")
+    L += ["| row | " + " | ".join(corners) + " | limits | status |",
+          "|---|" + "---|" * len(corners) + "---|---|"]
+    for full, per, limits, status in table:
+        L.append(f"| `{full}` | " + " | ".join(
+            _span(v, lambda x: f"{x:.4g}") if v else "none" for v in per)
+            + f" | {limits} | {status} |")
+    return L + [""]
+
+
+def checks_lines(checks):
+    """The cross-check table's lines, each tolerance as written."""
+    L = ["| figure | bench | second calculation | allowed | agrees |", "|---|---|---|---|---|"]
+    for fig, val, how, tol, ok in checks:
+        L.append(f"| {fig} | {val} | {how} | {tol} | {'yes' if ok else 'NO'} |")
+    return L + [""]
+
+
+def print_checks(checks):
+    """Each cross-check on one line; returns how many missed."""
+    for fig, val, how, tol, ok in checks:
+        print(f"  cross-check {fig}: {val} against {how}: {'agrees' if ok else 'MISSES'}")
+    return sum(not ok for *_, ok in checks)
+
+
 def limits_of(items, full):
     """The limits of a spec row as the signoff report states them."""
     m = re.search(r"\((at (?:least|most)[^)]*)\)", items.get(full, {}).get("text", ""))
@@ -997,11 +1035,7 @@ def make(name, out_dir, work_dir, jobs=1):
     area = lef_area(ROOT / f"build/lef/{name}.lef")
     kit_area = _kit_area(kit)
     items = {i.get("name"): i for i in report["checks"]["spec"].get("items", [])}
-    spec_table = []
-    for bare, full in rows_of.items():
-        per = [spec.get((full, cn)) for cn in corners]
-        spec_table.append((full, per, limits_of(items, full),
-                           items.get(full, {}).get("status", "not in the report")))
+    spec_table = spec_table_of(report, spec, rows_of, corners)
     out_dir = Path(out_dir)
     pics = write_pictures(name, desc, gds, rows, kit_rows, out_dir, work)
     text = render(name, desc, run, rows, checks, kit, kit_rows, area, kit_area, spec_table,
@@ -1543,9 +1577,7 @@ def main(argv=None):
         for c in a.cell:
             path, checks, kit_rows = make(c, a.out, a.work, a.jobs)
             print(f"wrote {path}")
-            for fig, val, how, tol, ok in checks:
-                print(f"  cross-check {fig}: {val} against {how}: {'agrees' if ok else 'MISSES'}")
-                bad += not ok
+            bad += print_checks(checks)
             for k in kit_rows:
                 print(f"  kit energy {k['corner']}: {k['e_bit'] * 1e15:.2f} fJ against Liberty + "
                       f"C V^2 {k['e_hand'] * 1e15:.2f} fJ: {'agrees' if k['e_ok'] else 'MISSES'}")

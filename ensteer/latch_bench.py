@@ -51,6 +51,21 @@ class BenchError(Exception):
     """A netlist, a run or a figure cannot be used."""
 
 
+def netlist_ports(name, folder, want):
+    """(netlist path, ports) of a cell's extracted netlist, which must carry the pins `want`."""
+    netlist = Path(folder) / f"{name}.spice"
+    if not netlist.is_file():
+        raise BenchError(f"no extracted netlist {netlist} (make extract)")
+    try:
+        ports = ch.subckt_ports(netlist, name)
+    except ch.CharError as e:
+        raise BenchError(str(e)) from None
+    missing = sorted(set(want) - set(ports))
+    if missing:
+        raise BenchError(f"{netlist}: {name} has no pin {', '.join(missing)}")
+    return netlist, ports
+
+
 class Latch:
     """How the benches drive and read one latch: the MCML cell's pairs with the fixture, or
     the kit's single-ended D and GATE at the rails. Q is read as q - q_n, the kit's q_n being
@@ -60,13 +75,6 @@ class Latch:
         self.name = name
         self.corner = corner
         self.vdd = corner["vdd"]
-        self.netlist = Path(folder) / f"{name}.spice"
-        if not self.netlist.is_file():
-            raise BenchError(f"no extracted netlist {self.netlist} (make extract)")
-        try:
-            self.ports = ch.subckt_ports(self.netlist, name)
-        except ch.CharError as e:
-            raise BenchError(str(e)) from None
         self.mcml = name == MCML
         if self.mcml:
             self.lo, self.hi = ch.levels(self.vdd)
@@ -77,9 +85,7 @@ class Latch:
             self.pins = {"D": ("D", None), "CLK": ("GATE", None)}
             self.outs = ("Q",)
         want = {p for pair in self.pins.values() for p in pair if p} | set(self.outs)
-        missing = sorted(want - set(self.ports))
-        if missing:
-            raise BenchError(f"{self.netlist}: {name} has no pin {', '.join(missing)}")
+        self.netlist, self.ports = netlist_ports(name, folder, want)
 
     def head(self, title):
         d = f"* {title}\n" + ngspice.header(self.corner)

@@ -251,10 +251,7 @@ def make(out_dir, work_dir, jobs=1):
     checks = [c for _, cs in mres + kres for c in cs]
     from ensteer.liberty import lef_area
     area = {"mcml": lef_area(lef), "kit": ds._kit_area(KIT), "flop": ds._kit_area(KIT_FLOP)}
-    items = {i.get("name"): i for i in report["checks"]["spec"].get("items", [])}
-    spec_table = [(full, [spec.get((full, cn)) for cn in corners], ds.limits_of(items, full),
-                   items.get(full, {}).get("status", "not in the report"))
-                  for bare, full in rows_of.items()]
+    spec_table = ds.spec_table_of(report, spec, rows_of, corners)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     png = f"{CELL}_layout.png"
@@ -387,16 +384,7 @@ def render(run, rows, kit_rows, checks, area, spec_table, picture, work_dir):
     L.append("")
 
     # 5. Specification rows
-    L += ["## 5. Specification rows", ""]
-    L += para("The signoff run checked the latch's rows below on the extracted netlist. Where a "
-              "row gives several values at a corner, the least and greatest are shown.")
-    L += ["| row | " + " | ".join(corners) + " | limits | status |",
-          "|---|" + "---|" * len(corners) + "---|---|"]
-    for full, per, limits, status in spec_table:
-        L.append(f"| `{full}` | " + " | ".join(
-            ds._span(v, lambda x: f"{x:.4g}") if v else "none" for v in per)
-            + f" | {limits} | {status} |")
-    L.append("")
+    L += ds.spec_section("5. Specification rows", "latch", corners, spec_table)
 
     # 6. Cross-checks
     L += ["## 6. Cross-checks", ""]
@@ -404,10 +392,7 @@ def render(run, rows, kit_rows, checks, area, spec_table, picture, work_dir):
               "(Ensteer architecture, section 7). The delay, setup and hold benches are second "
               "simulations of the latch's Liberty, written apart from the characteriser. The "
               "divider's formula takes its terms from the latch's own Liberty.")
-    L += ["| figure | bench | second calculation | allowed | agrees |", "|---|---|---|---|---|"]
-    for fig, val, how, tol, ok in checks:
-        L.append(f"| {fig} | {val} | {how} | {tol} | {'yes' if ok else 'NO'} |")
-    L.append("")
+    L += ds.checks_lines(checks)
     hand = next(r for r in rows if r["corner"] == CHECK_CORNER)["divider_hand"]
     words = []
     for st in hand["stages"]:
@@ -466,10 +451,7 @@ def main(argv=None):
         print(f"latch_sheet: {e}", file=sys.stderr)
         return 1
     print(f"wrote {path}")
-    bad = 0
-    for fig, val, how, tol, ok in checks:
-        print(f"  cross-check {fig}: {val} against {how}: {'agrees' if ok else 'MISSES'}")
-        bad += not ok
+    bad = ds.print_checks(checks)
     if bad:
         print(f"latch_sheet: {bad} cross-checks miss their tolerance", file=sys.stderr)
         return 1

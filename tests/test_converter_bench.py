@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from waves import wave
+
 from ensteer import converter_bench as cb
 from ensteer.latch_bench import BenchError
 
@@ -17,20 +19,6 @@ PS = 1e-12
 def element(tmp_path, name, ports):
     (tmp_path / f"{name}.spice").write_text(f".subckt {name} {' '.join(ports)}\n.ends\n")
     return cb.Element(name, CORNER, tmp_path)
-
-
-def wave(times, events, lo, hi, ramp=20e-12):
-    """Starts at the first event's level (0 or 1) and ramps to each later one over `ramp`."""
-    ramp = max(ramp, 1e-15)
-    out = []
-    for t in times:
-        v = events[0][1]
-        for at, new in events[1:]:
-            if t < at:
-                break
-            v = v + (new - v) * min(1.0, (t - at) / ramp)
-        out.append(lo + v * (hi - lo))
-    return out
 
 
 def writer(name, columns):
@@ -152,7 +140,7 @@ def test_rate_search_finds_a_boundary_between_the_bounds(tmp_path, monkeypatch):
 def test_rate_search_with_a_bound_on_the_wrong_side_fails(tmp_path, monkeypatch, limit, says):
     e = element(tmp_path, "sg13g2_buf_1", ["X", "A", "VDD", "VSS"])
     monkeypatch.setattr(cb, "toggles", lambda el, work, f: f <= limit)
-    with pytest.raises(BenchError, match=says):
+    with pytest.raises(cb.ds.SheetError, match=says):
         cb.highest_rate(e, tmp_path)
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from waves import wave
+
 from ensteer import latch_bench as lb
 from ensteer import latch_sheet as ls
 from ensteer.latch_bench import BenchError
@@ -41,26 +43,11 @@ class FakeCell:
     ports = ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN", "VBP", "VDD", "VSS"]
 
 
-def step_wave(times, events, lo, hi, ramp=20e-12):
-    """A waveform that starts at the first event's level and ramps to each later event's
-    level over `ramp` from its time; levels 0 and 1 stand for lo and hi."""
-    ramp = max(ramp, 1e-15)
-    out = []
-    for t in times:
-        v = events[0][1]
-        for at, new in events[1:]:
-            if t < at:
-                break
-            v = v + (new - v) * min(1.0, (t - at) / ramp)
-        out.append(lo + v * (hi - lo))
-    return out
-
-
 # 1. one edge's delay
 def test_edge_delay_rising_and_falling_are_told_apart():
     t = [k * 5 * STEP for k in range(801)]
-    vin = step_wave(t, [(0, 0), (1 * NS, 1), (3 * NS, 0)], 0, 1.2)
-    vout = step_wave(t, [(0, 0), (1.1 * NS, 1), (3.3 * NS, 0)], 0, 1.2)
+    vin = wave(t, [(0, 0), (1 * NS, 1), (3 * NS, 0)], 0, 1.2)
+    vout = wave(t, [(0, 0), (1.1 * NS, 1), (3.3 * NS, 0)], 0, 1.2)
     dt, up = lb.edge_delay(t, vin, vout, (0, 1.2), 1.01 * NS, 3 * NS, 50, 50)
     assert up and dt == pytest.approx(100e-12, abs=2e-12)
     dt, up = lb.edge_delay(t, vin, vout, (0, 1.2), 3.01 * NS, 4 * NS, 50, 50)
@@ -69,7 +56,7 @@ def test_edge_delay_rising_and_falling_are_told_apart():
 
 def test_an_output_that_does_not_follow_fails():
     t = [k * 5 * STEP for k in range(401)]
-    vin = step_wave(t, [(0, 0), (1 * NS, 1)], 0, 1.2)
+    vin = wave(t, [(0, 0), (1 * NS, 1)], 0, 1.2)
     flat = [0.1] * len(t)
     with pytest.raises(BenchError, match="does not follow"):
         lb.edge_delay(t, vin, flat, (0, 1.2), 1.01 * NS, 2 * NS, 50, 50)
@@ -77,9 +64,9 @@ def test_an_output_that_does_not_follow_fails():
 
 def test_output_threshold_is_a_share_of_the_outputs_own_levels():
     t = [k * STEP for k in range(2001)]
-    vin = step_wave(t, [(0, 0), (0.5 * NS, 1)], 0.814, 1.161, ramp=0)
+    vin = wave(t, [(0, 0), (0.5 * NS, 1)], 0.814, 1.161, ramp=0)
     # the output ramps from 0.75 to 1.2 over 100 ps, so 54 % lies 54 ps into it
-    vout = step_wave(t, [(0, 0), (0.6 * NS, 1)], 0.75, 1.2, ramp=100e-12)
+    vout = wave(t, [(0, 0), (0.6 * NS, 1)], 0.75, 1.2, ramp=100e-12)
     dt, up = lb.edge_delay(t, vin, vout, (0.814, 1.161), 0.55 * NS, 2 * NS, 50, 54)
     assert up and dt == pytest.approx(154e-12, abs=2e-12)
 
@@ -89,7 +76,7 @@ def delay_waves(path, q_delays_ps):
     """A delay.txt whose Q follows the bench's schedule with the given delays."""
     t = [k * 5 * STEP for k in range(int(lb.DELAY_STOP_NS * NS / (5 * STEP)) + 1)]
     lo, hi = 0.814, 1.161
-    clk = step_wave(t, [(0, 1), (lb.CLOSE_NS * NS, 0), (lb.OPEN_NS * NS, 1)], lo, hi, ramp=0)
+    clk = wave(t, [(0, 1), (lb.CLOSE_NS * NS, 0), (lb.OPEN_NS * NS, 1)], lo, hi, ramp=0)
     cols = [clk]
     for tag, first in (("r", 0), ("f", 1)):
         d_ev = [(0, first), (lb.D_MOVE_NS * NS, 1 - first), (lb.D_BACK_NS * NS, first),
@@ -98,8 +85,8 @@ def delay_waves(path, q_delays_ps):
                 (lb.OPEN_NS * NS + q_delays_ps[("CLK", tag)] * STEP, 1 - first),
                 (lb.D_BACK_NS * NS + q_delays_ps[("D", tag, 1)] * STEP, first),
                 (lb.D_AGAIN_NS * NS + q_delays_ps[("D", tag, 2)] * STEP, 1 - first)]
-        q = step_wave(t, q_ev, 0.75, 1.2, ramp=0)
-        cols += [step_wave(t, d_ev, lo, hi, ramp=0), q, [1.95 - v for v in q]]
+        q = wave(t, q_ev, 0.75, 1.2, ramp=0)
+        cols += [wave(t, d_ev, lo, hi, ramp=0), q, [1.95 - v for v in q]]
     Path(path).mkdir(parents=True, exist_ok=True)
     Path(path, "delay.txt").write_text(
         "\n".join(" ".join(f"{x:.6e}" for x in [tt] + [c[k] for c in cols])
