@@ -42,7 +42,7 @@ GEN_SRC := layout/gen.sh layout/gen.rb layout/template.rb layout/devices.rb layo
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := build/extracted/.done
-CHAR := $(CORNERS:%=build/char/%/.done)
+CHAR := build/char/.done
 LIB := $(CORNERS:%=build/lib/ensteer_mcml_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CDL := build/cdl/ensteer_mcml.cdl
@@ -85,19 +85,19 @@ $(EXTRACTED): $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) $(CONFIG)
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS) -j $(JOBS) --out build/extract --to build/extracted
 	@touch $@
 
-# Characterisation on the extracted netlists, one corner a run of the characteriser: one
-# ngspice run a worker, workers = cores (ensteer/characterise.py prints its run count).
+# Characterisation on the extracted netlists: every cell at every corner in one run of the
+# characteriser, over one pool of ngspice runs, one a worker, workers = cores
+# (ensteer/characterise.py prints its run count; the latch goes to ensteer/latch.py).
 CHAR_SRC := ensteer/characterise.py ensteer/latch.py ensteer/measure.py ensteer/cells.py ensteer/ngspice.py \
             benches/refbias.spice benches/levels.spice
 char: $(CHAR)
-build/char/%/.done: $(EXTRACTED) $(CHAR_SRC)
-	@echo "== characterisation $* ($$(date -u +%T))"
-	$(PYTHON) -m ensteer.characterise $(COMB_CELLS:%=--cell %) $(CONVERTERS:%=--cell %) --corner $* --out build/char --jobs $(JOBS)
-	$(PYTHON) -m ensteer.latch --corner $* --out build/char --jobs $(JOBS)
+$(CHAR): $(EXTRACTED) $(CHAR_SRC)
+	@echo "== characterisation ($$(date -u +%T))"
+	$(PYTHON) -m ensteer.characterise $(CELLS:%=--cell %) $(CORNERS:%=--corner %) --out build/char --jobs $(JOBS)
 	@touch $@
 
 lib: $(LIB)
-build/lib/ensteer_mcml_%.lib: build/char/%/.done $(LEF) ensteer/liberty.py
+build/lib/ensteer_mcml_%.lib: $(CHAR) $(LEF) ensteer/liberty.py
 	@echo "== Liberty $* ($$(date -u +%T))"
 	$(PYTHON) -m ensteer.liberty --corner $* --cells $(CELLS) --out build/lib
 
@@ -121,10 +121,12 @@ $(PATHS): $(EXTRACTED) $(LIB) $(wildcard lib/*.lib) $(wildcard benches/paths/*) 
 	$(PYTHON) -m ensteer.paths $(CORNERS:%=--corner %) --out build/paths --jobs $(JOBS)
 	@touch $@
 
-# The divide-by-two bench: two mcml_dlat_1 against the kit's sg13g2_dfrbp_1, one corner and
-# divider a worker (ensteer/divider.py prints its run count)
+# The divide-by-two bench: two mcml_dlat_1 against the kit's sg13g2_dfrbp_1, each search from
+# a bracket about its own Liberty's rate, every search's runs on one pool of workers
+# (ensteer/divider.py prints its run count)
 divider: $(DIVIDER)
-$(DIVIDER): $(EXTRACTED) $(wildcard benches/divider/*) ensteer/divider.py ensteer/ngspice.py \
+$(DIVIDER): $(EXTRACTED) $(LIB) $(wildcard benches/divider/*) ensteer/divider.py ensteer/ngspice.py \
+            ensteer/latch_sheet.py ensteer/datasheet.py \
             benches/refbias.spice benches/levels.spice
 	@echo "== divider bench ($$(date -u +%T))"
 	$(PYTHON) -m ensteer.divider $(CORNERS:%=--corner %) --out build/divider --jobs $(JOBS)

@@ -3,9 +3,12 @@ Design review table
 ===================
 
 This table covers every finding of the reviews of the plan. It holds the fourteen findings
-DR-1 to DR-14 of the first design review, the three cases of the second review, and the four
-findings R2-1 to R2-4 of the review of revision 2 of the plan. The probes behind DR-1 to DR-14
-and R2-1 to R2-4 were run outside the repository and are not kept here.
+DR-1 to DR-14 of the first design review, the three cases of the second review, the four
+findings R2-1 to R2-4 of the review of revision 2 of the plan, and the seven findings R3-1 to
+R3-7 of the third review, held on revision 3 of the plan after the five central cells. The
+probes behind DR-1 to DR-14, R2-1 to R2-4 and R3-1 to R3-7 were run outside the repository and
+are not kept here. R3-1 to R3-7 wait for steps 10 and 11, the re-size of the central cells and
+the bias cell, and none of them is met yet.
 The DC probes of the second review's three cases are plain ngspice decks in ``benches/review``.
 Severity was assigned by the consequence that the finding's own failing case shows. A finding is
 high when its case shows a cell or block that stops working, a level, swing or gain more than a
@@ -267,6 +270,94 @@ The table below gives each finding with its failing case, severity, fix, cover a
        load resistor has two more bends; ``tests/test_cdl.py`` covers the writer. Runs of
        2026-12-20.
      - Met.
+   * - R3-1
+     - With the swing made as IREF x R it follows the rppd, which is 0.919 of its typical value
+       at the best case and 1.122 at the worst case at 125 C. The buffer then swings 0.503 V at
+       ss against at most 0.495 V, and 0.413 V at ss with the best-case resistor, where the
+       AND2's worst 0 margin falls to 6.1 mV (-2.0 mV centred at 125 C). With IREF made as a
+       band-gap voltage over an rppd the swing holds, but the tail carries 89.1 uA at ss against
+       at least 90 uA.
+     - medium
+     - The bias cell takes two references. IREF is an absolute current for the tail, and VREF is
+       a band-gap voltage that the cell turns into the drop VREF x R2 / R1 with two rppd of the
+       loads' kind, so that the swing is a ratio of like resistors (Ensteer architecture,
+       section 2.3).
+     - Step 11, ``mcml_bias`` with its rows on the extracted cell at every corner (Ensteer
+       architecture, section 2.3), not built yet.
+     - Open under ``plan:cell:mcml_bias``.
+   * - R3-2
+     - A 5-finger pair on a replica with a 4-finger lower switch gives a gain of 2.149 at ss and
+       2.143 at rbcs, but the buffer then draws 105.1 uA against the replica's 99.6 uA, a tail
+       match of 1.056 against at most 1.05. With every tail matched to the replica within 1 %,
+       a one-level pair gives 1.90 at ss with 4 fingers, 2.03 with 5 and 2.14 with 6.
+     - medium
+     - Five fingers is the least pair for one-level cells. The re-size reports every gain beside
+       its tail match, and the input-capacitance target holds at the swing the bias delivers
+       (Ensteer architecture, section 2.2.1).
+     - Step 10, the re-size of the central cells for the targets of Ensteer architecture,
+       section 2.2.1, not built yet. The rows ``gain`` and ``tail_match`` at every corner will
+       hold each re-sized cell.
+     - Open. The re-size stands on the pending list under the ``plan:target:`` keys.
+   * - R3-3
+     - At the weakest levels the converter's mirror copies only the OFF side's current, so
+       ``mcml_m2c_1`` draws 70.8 and 88.1 uA at tt and 41.7 and 66.1 uA at ss in its two input
+       states, with its output at 0.12 V and its tail drain at 0.10 V at ss. A mirror four times
+       wider reaches only 44.9 and 80.4 uA at ss, so no mirror size meets the plan's 90 to
+       110 uA row.
+     - medium
+     - The converter's supply current is held in each input state at the figure its topology
+       gives, within 10 %, with the reason in its datasheet. A library buffer ahead of the mirror
+       stage is allowed if its figures favour it (Ensteer architecture, section 2.6).
+     - Step 10, the converter's tail current with the re-size, not built yet. Today no spec row
+       binds the converter's current, and its datasheet's static bench of the run of 2026-12-20
+       gives 71 to 88 uA at typ.
+     - Open under ``plan:cell:mcml_m2c_1_current``.
+   * - R3-4
+     - VBN sits at 0.846 V at ss today and at 0.858 to 0.894 V with re-sized replicas on
+       1.08 V. At 0.894 V the fixture's bounded amplifier has lost 97 % of its slope and the
+       replica drifts to 99.5 uA, and a one-stage amplifier with a PMOS input pair cannot drive
+       its output much above 0.7 V. No row bounds VBN.
+     - medium
+     - A binding row holds VBN between 0.15 and 0.85 V at every corner, and the tails are
+       widened with the re-size. Tails of 3.84 / 0.50 um give 0.671 V at ss and 0.585 V at tt,
+       with a buffer tail match of 1.045 (Ensteer architecture, sections 2.2.1 and 2.3).
+     - Step 10, the re-size with its widened tails and the VBN row at every corner, not built
+       yet.
+     - Open under ``plan:row:vbn``.
+   * - R3-5
+     - A drawn bias cell in a bench adds 16 PSP devices, which took a one-buffer transient from
+       3.9 to 10.3 s and a three-buffer chain from 12.3 to 22.0 s. The ngspice steps make up
+       about 40 of the CI minutes.
+     - medium
+     - The cells' characterisation and specification benches keep the fixture. The drawn cell is
+       held to the fixture's VBN and VBP within 5 mV with a cluster on it, and it runs in its own
+       benches and in the strip (Ensteer architecture, section 2.3).
+     - Step 11, ``mcml_bias`` with its row against the fixture, not built yet. Until then every
+       bench runs on the fixture.
+     - Open under ``plan:cell:mcml_bias``.
+   * - R3-6
+     - A VSS rise of 10 mV moves a tail by 3.3 % at ss and 4.6 % at tt, not the 8 to 10 % that
+       the plan stated, and costs the AND2's worst 0 margin 18 mV, which binds before the
+       current does. With the flow's Metal5 straps every 75.6 um the 0.25 Ohm/um rail drops
+       about 2 mV.
+     - low
+     - The plan's figures are corrected, and a cluster is bounded by the far cell's level
+       margin, gain and current, in one row and through taps (Ensteer architecture, sections 2.3
+       and 6).
+     - Step 11, where the step that draws the bias cell states the longest cluster for which
+       the far cell keeps its rows on the block's extracted rails (Ensteer architecture,
+       section 6), not built yet.
+     - Open under ``plan:cell:mcml_bias``.
+   * - R3-7
+     - A reference device of 0.192 um gives a current ratio of 9.62 at tt and 10.15 at ss on the
+       model, and about 12 mV of threshold spread gives 5 to 6 % sigma on the tail. An NMOS
+       reference device cannot take a current that is sunk out of the cell.
+     - medium
+     - IREF, 50 uA at the start, is sourced into the cell and flows into a reference device made
+       of whole tail fingers, and the datasheet states the systematic and the random error of the
+       ratio (Ensteer architecture, section 2.3).
+     - Step 11, ``mcml_bias`` and its datasheet, not built yet.
+     - Open under ``plan:cell:mcml_bias``.
 
 The probes in ``benches/review`` print their figures as ``name = number`` and run one ngspice
 run at a time with ``benches/review/run.sh``. The figures of cases 1 to 3 above are from their

@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------
 # characterise.py: MCML cells characterised on extracted netlists
 # -----------------------------------------------------------------------------
-"""MCML cells characterised on extracted netlists, one input pair at a time.
+"""Characterises MCML cells on their extracted netlists.
+
 The run count is budgeted and printed (Ensteer architecture, section 10)."""
 
 import argparse
+import contextlib
 import json
 import math
 import os
@@ -28,6 +30,8 @@ SETTLE_S = 2e-9       # after the ramp: several of the slowest output's time con
 INPUT_THRESHOLD_PCT = 50
 OUTPUT_THRESHOLD_PCT = 54
 TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+# The static run's settled states, which every timing run of the cell starts from
+STATE_FILE = "static.ic"
 
 
 class CharError(Exception):
@@ -105,6 +109,7 @@ def static_deck(name, ports, desc, corner, netlist):
     d += "vvdd_b vdd_b 0 {vdd}\n" + _inputs(desc, cells.states(desc)[0][1], vdd, "_b")
     d += _dut(name, ports, desc, "_b")
     d += ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\n"
+    d += f"wrnodev {STATE_FILE}\n"
     for state, _ in cells.states(desc):
         s = "_" + state
         for o in desc["outputs"]:
@@ -124,27 +129,17 @@ def ramp(t0, dur, v0, v1):
     return f"[ 0 {v0} {t0:.6g} {v0} {t0 + dur:.6g} {v1} 1000 {v1} ]"
 
 
-def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag):
-    """One run: every load and both edges of one pair at one input slew, the other pairs at
-    their side states. A pair without a complement is one CMOS pin."""
-    lo, hi = pin_range(desc, pair[0], corner["vdd"])
-    pa, pb = pair
-    va, vb = f"v{pa.lower()}", pb and f"v{pb.lower()}"
+def _sweep(ins, outs, lo, hi, slew_ns, edges, tag):
+    """Control lines of every load and each edge in `edges` at one input slew, with the
+    files they write and the ramp's times."""
+    va, vb = (f"v{p.lower()}" if p else None for p in ins)
     dur = slew_ns * 1e-9 / RAMP_SHARE
     t0 = LEAD_S + dur / 2
     tstep = 10e-12 + dur / 100
     tstop = t0 + dur + SETTLE_S
-    title = f"{pa}/{pb}" if pb else pa
-    d = f"* timing {name} pair {title} slew {slew_ns} ns\n" + _header(corner, netlist)
-    d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
-    d += _inputs(desc, {**desc["side_states"][pa], pa: 0}, corner["vdd"]) + _dut(name, ports, desc)
-    outs = list(desc["outputs"])
-    for o in outs:
-        d += f"cload_{o.lower()} {o.lower()} 0 1f\n"
-    d += TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
-    files = []
+    d, files = "", []
     for c in LOADS_PF:
-        for edge in ("rise", "fall"):
+        for edge in edges:
             a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
             d += f"alter @{va}[pwl] = {ramp(t0, dur, a0, a1)}\n"
             if vb:
@@ -154,12 +149,58 @@ def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag):
             d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
             f = f"{tag}_{c}_{edge}.txt"
             files.append((c, edge, f))
-            ins = [pa] + ([pb] if pb else [])
-            vec = [f"v({p.lower()})" for p in ins] + [f"v({o.lower()})" for o in outs]
-            amps = " ".join(f"i(v{p.lower()})" for p in ins)
+            pins = [p for p in ins if p]
+            vec = [f"v({p.lower()})" for p in pins] + [f"v({o.lower()})" for o in outs]
+            amps = " ".join(f"i(v{p.lower()})" for p in pins)
             d += f"wrdata {f} {' '.join(vec)} {amps} i(vvdd)\ndestroy all\n"
-    d += ".endc\n.end\n"
     return d, files, dict(t0=t0, dur=dur, tstop=tstop)
+
+
+def _timing_head(name, ports, desc, corner, netlist, pair, title, state):
+    """A timing run's netlist: the cell, the fixture, the other pairs at their side states,
+    and the settled state it starts from, if given."""
+    d = f"* timing {name} {title}\n" + _header(corner, netlist)
+    d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    d += _inputs(desc, {**desc["side_states"][pair[0]], pair[0]: 0}, corner["vdd"])
+    d += _dut(name, ports, desc)
+    for o in desc["outputs"]:
+        d += f"cload_{o.lower()} {o.lower()} 0 1f\n"
+    if state:
+        d += ngspice.ic_lines(state)
+    return d + TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
+
+
+def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag):
+    """One run: every load and both edges of one pair at one input slew, the other pairs at
+    their side states. A pair without a complement is one CMOS pin."""
+    lo, hi = pin_range(desc, pair[0], corner["vdd"])
+    title = f"pair {pair[0]}/{pair[1]}" if pair[1] else f"pair {pair[0]}"
+    d = _timing_head(name, ports, desc, corner, netlist, pair, f"{title} slew {slew_ns} ns",
+                     None)
+    body, files, tm = _sweep(pair, desc["outputs"], lo, hi, slew_ns, ("rise", "fall"), tag)
+    return d + body + ".endc\n.end\n", files, tm
+
+
+def edge_deck(name, ports, desc, corner, netlist, pair, edge, tag, state):
+    """One run: every slew and load of one edge of one pair, from the settled state before
+    the edge. Returns the deck and [(slew index, load, edge, file, ramp times)]."""
+    lo, hi = pin_range(desc, pair[0], corner["vdd"])
+    d = _timing_head(name, ports, desc, corner, netlist, pair, f"pair {pair[0]} {edge}", state)
+    files = []
+    for k, slew in enumerate(SLEWS_NS):
+        body, got, tm = _sweep(pair, desc["outputs"], lo, hi, slew, (edge,), f"{tag}_s{k}")
+        d += body
+        files += [(k, c, e, f, tm) for c, e, f in got]
+    return d + ".endc\n.end\n", files
+
+
+def settled(work, source, target, vdd="vdd"):
+    """{node: volts} of the copy `source` of the static run in `work`, renamed to `target`."""
+    try:
+        return ngspice.copy_state(ngspice.read_nodes(Path(work) / STATE_FILE), source, target,
+                                  vdd)
+    except ngspice.SpiceError as e:
+        raise CharError(str(e)) from None
 
 
 def _shown(path):
@@ -167,7 +208,12 @@ def _shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def characterise(name, corner_name, outdir, jobs=1, netlist=None):
+def _pool(pool, jobs):
+    """The shared pool of ngspice runs, or one of `jobs` workers for this call alone."""
+    return contextlib.nullcontext(pool) if pool else ThreadPoolExecutor(max_workers=max(1, jobs))
+
+
+def characterise(name, corner_name, outdir, jobs=1, netlist=None, pool=None):
     desc = cells.cell(name)
     corner = ngspice.corner(corner_name)
     if netlist:
@@ -185,10 +231,16 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
     in_lo, in_hi = levels(vdd)
     states = cells.states(desc)
     outs = list(desc["outputs"])
+    jobs_list = [(pair, edge) for pair in desc["pairs"] for edge in ("rise", "fall")]
+    runs = 1 + len(jobs_list)
+    print(f"characterise {name} {corner_name}: {runs} ngspice runs (1 static, "
+          f"{len(desc['pairs'])} pairs x 2 edges), "
+          f"{len(jobs_list) * len(SLEWS_NS) * len(LOADS_PF)} transients", flush=True)
 
     # Static run
-    out = ngspice.run(static_deck(name, ports, desc, corner, netlist), work / "static",
-                      "static.sp")
+    with _pool(pool, jobs) as ex:
+        out = ex.submit(ngspice.run, static_deck(name, ports, desc, corner, netlist),
+                        work / "static", "static.sp").result()
     keys = [f"v_{o}_{s}" for o in outs for s, _ in states]
     keys += [f"p_{s}" for s, _ in states] + [f"c_{b}" for b in desc["bias"]]
     fig = {k: v[0] for k, v in ngspice.figures(out, keys).items()}
@@ -207,22 +259,19 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
                             f"(1 at {ones}, 0 at {zeros})")
         out_levels[o] = (max(zeros), min(ones))
 
-    # Timing runs
-    jobs_list = [(pair, k) for pair in desc["pairs"] for k in range(len(SLEWS_NS))]
-
+    # Timing runs, one an edge of a pair, each from the static run's state before its edge
     def one(job):
-        pair, k = job
-        tag = f"{pair[0].lower()}_s{k}"
-        deck, files, tm = timing_deck(name, ports, desc, corner, netlist, pair, SLEWS_NS[k], tag)
-        ngspice.run(deck, work / f"{pair[0].lower()}_slew{k}", "timing.sp", runs=len(files))
-        return pair, k, files, tm
+        pair, edge = job
+        start = cells.state_name(desc, {**desc["side_states"][pair[0]],
+                                        pair[0]: 0 if edge == "rise" else 1})
+        state = settled(work / "static", (f"xdut_{start}", f"_{start}"), ("xdut", ""))
+        tag = f"{pair[0].lower()}_{edge}"
+        deck, files = edge_deck(name, ports, desc, corner, netlist, pair, edge, tag, state)
+        ngspice.run(deck, work / tag, "timing.sp", runs=len(files))
+        return pair, tag, files
 
-    runs = 1 + len(jobs_list)
-    print(f"characterise {name} {corner_name}: {runs} ngspice runs (1 static, "
-          f"{len(desc['pairs'])} pairs x {len(SLEWS_NS)} slews), "
-          f"{len(jobs_list) * len(LOADS_PF) * 2} transients, {jobs} workers", flush=True)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        results = list(ex.map(one, jobs_list))
+    with _pool(pool, jobs) as ex:
+        results = [f.result() for f in [ex.submit(one, j) for j in jobs_list]]
 
     # Delays, slews and energy per pair and output
     tables = {t: {o: {tab: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
@@ -230,7 +279,7 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
                                   "fall_transition", "rise_energy", "fall_energy")}
                   for o in outs} for t, _ in desc["pairs"]}
     caps = {p: [] for p in cells.inputs(desc)}
-    for pair, k, files, tm in results:
+    for pair, tag, files in results:
         t_pin = pair[0]
         side = desc["side_states"][t_pin]
         s_hi, s_lo = (cells.state_name(desc, {**side, t_pin: v}) for v in (1, 0))
@@ -238,14 +287,17 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
         names = (["in", "in_n"] if both else ["in"]) + [o.lower() for o in outs]
         names += (["iin", "iin_n"] if both else ["iin"]) + ["ivdd"]
         p_lo, p_hi = pin_range(desc, t_pin, vdd)
-        for c, edge, f in files:
-            w = measure.read_wrdata(work / f"{t_pin.lower()}_slew{k}" / f, names)
+        for k, c, edge, f, tm in files:
+            w = measure.read_wrdata(work / tag / f, names)
             t = w["t"]
+            # The first sample is the operating point held by .ic, whose source currents
+            # read 0: charge and energy are taken from the second sample on.
+            t1 = t[1]
             rising_in = edge == "rise"
             for p, ivec in zip(pair, ("iin", "iin_n")):
                 if p is None:
                     continue
-                q = measure.integrate(t, w[ivec], t[0], t[-1])
+                q = measure.integrate(t, w[ivec], t1, t[-1])
                 caps[p].append(abs(q) / (p_hi - p_lo))
             # Internal energy as Liberty means it: what the supply gives beyond the static
             # power of the state before and after the edge, less C x VDD^2 for the output this
@@ -253,10 +305,10 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
             # sees rise, so the total over a cycle is the supply's. The falling output books none,
             # unless no output rises on this edge (a one-output cell's falling edge): then the
             # outputs that fall share it, so that none of the supply's energy goes unbooked.
-            e_sup = measure.integrate(t, [-vdd * i for i in w["ivdd"]], t[0], t[-1])
+            e_sup = measure.integrate(t, [-vdd * i for i in w["ivdd"]], t1, t[-1])
             t_mid = tm["t0"] + tm["dur"] / 2
             before, after = (s_lo, s_hi) if rising_in else (s_hi, s_lo)
-            e_edge = e_sup - power[before] * (t_mid - t[0]) - power[after] * (t[-1] - t_mid)
+            e_edge = e_sup - power[before] * (t_mid - t1) - power[after] * (t[-1] - t_mid)
             rising_outs = [o for o, sn in desc["outputs"].items() if (sn > 0) == rising_in]
             j = LOADS_PF.index(c)
             for o, sense in desc["outputs"].items():
@@ -301,6 +353,27 @@ def characterise(name, corner_name, outdir, jobs=1, netlist=None):
     return path
 
 
+def run_all(names, corner_names, outdir, jobs, netlist=None):
+    """Every cell at every corner over one pool of `jobs` ngspice runs, so that no worker
+    waits while another cell's static run or search step has work left. The latch goes to
+    ensteer/latch.py. Returns the JSON paths in the order asked."""
+    from ensteer import latch
+    tasks = [(n, k) for n in names for k in corner_names]
+    # The latch's constraint searches are the longest chain of runs, so they start first.
+    order = sorted(tasks, key=lambda t: t[0] != latch.CELL)
+
+    def one(task, pool):
+        n, k = task
+        if n == latch.CELL:
+            return latch.characterise(k, outdir, jobs, netlist, pool)
+        return characterise(n, k, outdir, jobs, netlist, pool)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool, \
+            ThreadPoolExecutor(max_workers=len(order)) as lead:
+        started = {t: lead.submit(one, t, pool) for t in order}
+        return [started[t].result() for t in tasks]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", required=True, action="append")
@@ -311,11 +384,11 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.netlist and len(a.cell) != 1:
         ap.error("--netlist takes exactly one --cell")
+    from ensteer import latch
     try:
-        for c in a.cell:
-            for k in a.corner:
-                print(f"wrote {characterise(c, k, a.out, a.jobs, a.netlist)}")
-    except (CharError, KeyError, cells.CellError, measure.MeasureError,
+        for path in run_all(a.cell, a.corner, a.out, a.jobs, a.netlist):
+            print(f"wrote {path}")
+    except (CharError, latch.LatchError, KeyError, cells.CellError, measure.MeasureError,
             ngspice.SpiceError) as e:
         print(f"characterise: {e}", file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 # -----------------------------------------------------------------------------
 # datasheet.py: datasheet of one MCML cell after signoff
 # -----------------------------------------------------------------------------
-"""Each figure that signoff does not simulate again is compared at one point with a second
+"""Writes the datasheet of an MCML gate after signoff.
+
+Each figure that signoff does not simulate again is compared at one point with a second
 calculation (Ensteer architecture, section 7)."""
 
 import argparse

@@ -21,12 +21,21 @@ BENCHES       = ROOT / "benches/divider"
 EXTRACTED     = ROOT / "build/extracted"
 SETTLE_CYCLES = 4
 JUDGED_CYCLES = 16
-# Bisection on a log scale: the two bounds, then STEPS halvings, each one ngspice transient.
-# The last bracket is (16 / 0.25) ** (1 / 2 ** 8), 1.6 %, wide.
-BOUNDS_HZ     = (0.25e9, 16e9)
-STEPS         = 8
+# Bisection on a log scale from a bracket about each divider's own figure from its Liberty:
+# the two ends, then STEPS halvings, each one ngspice transient. The Liberty's figure leaves
+# out the levels that each half period must reach, so the bench divides below it and the
+# bracket reaches further down than up. An end on the wrong side moves the bracket by its
+# own width and counts a run more. The last bracket is 1.595 ** (1 / 2 ** 5), 1.5 %, wide.
+BELOW         = 1.45
+ABOVE         = 1.10
+STEPS         = 5
 RUNS          = STEPS + 2
+LIMITS_HZ     = (0.05e9, 50e9)
 RAIL_SHARE    = 0.10
+KIT_FLOP      = "sg13g2_dfrbp_1"
+KIT_BUFFER    = "sg13g2_buf_1"
+CLOCK_SLEW_NS = 0.03
+LOAD_PF       = 0.008
 WAVES         = "divider.txt"
 PERIOD_LINE   = ".param period = 1n"
 
@@ -113,28 +122,85 @@ def judge(t, q, q_n, period, zero, one, settle=SETTLE_CYCLES, cycles=JUDGED_CYCL
 
 # The bisection
 
-def bisect(passes, bounds=BOUNDS_HZ, steps=STEPS):
-    """(highest passing frequency, lowest failing one, [(frequency, passed)]) in Hz, by
-    halving on a log scale: the lower bound must pass and the upper fail, then `steps` runs."""
-    lo, hi = bounds
+def bisect(passes, guess, below=BELOW, above=ABOVE, steps=STEPS, limits=LIMITS_HZ):
+    """(highest passing frequency, lowest failing one, [(frequency, passed)], moves) in Hz,
+    by halving on a log scale from the bracket guess / below .. guess x above: its lower end
+    must pass and its upper end fail, else the bracket moves by its width (a move, one run
+    more) until they do, then `steps` runs."""
+    if not (limits[0] < guess < limits[1]):
+        raise DividerError(f"the estimate {guess / 1e9:.4g} GHz lies outside "
+                           f"{limits[0] / 1e9:g} to {limits[1] / 1e9:g} GHz")
+    lo, hi = guess / below, guess * above
+    width = hi / lo
     tried = []
+    moves = 0
 
     def trial(f):
         ok = bool(passes(f))
         tried.append((f, ok))
         return ok
 
-    if not trial(lo):
-        raise DividerError(f"does not divide at the lower bound, {lo / 1e9:.4g} GHz")
-    if trial(hi):
-        raise DividerError(f"still divides at the upper bound, {hi / 1e9:.4g} GHz")
+    while not trial(lo):
+        lo, hi, moves = lo / width, lo, moves + 1
+        if lo < limits[0]:
+            raise DividerError(f"does not divide down to {limits[0] / 1e9:.4g} GHz")
+    while trial(hi):
+        lo, hi, moves = hi, hi * width, moves + 1
+        if hi > limits[1]:
+            raise DividerError(f"still divides at {limits[1] / 1e9:.4g} GHz")
     for _ in range(steps):
         mid = math.sqrt(lo * hi)
         if trial(mid):
             lo = mid
         else:
             hi = mid
-    return lo, hi, tried
+    return lo, hi, tried, moves
+
+
+# Each divider's own figure
+
+def mcml_estimate(corner_name, lib=None):
+    """The MCML divider's rate from the latch's Liberty, f = 1 / (2 (tcq + tsu)), in Hz."""
+    from ensteer import latch_sheet
+    path = Path(lib or ROOT / f"build/lib/ensteer_mcml_{corner_name}.lib")
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise DividerError(f"cannot read {path}: {e} (make lib)") from None
+    try:
+        return latch_sheet.divider_hand(text, str(path))["ghz"] * 1e9
+    except latch_sheet.SheetError as e:
+        raise DividerError(str(e)) from None
+
+
+def kit_estimate(corner_name):
+    """The kit divider's rate from the kit's Liberty, f = 1 / (tcq + tsu), in Hz: the clock
+    buffer's slew on the flip-flop's CLK, Q_N into D and the bench's load."""
+    from ensteer import datasheet as ds, latch_sheet
+    corners = ngspice.corners()
+    try:
+        path = ds.kit_liberty(corner_name, corners[corner_name], corners)
+        text = path.read_text()
+        c_d = ds.pin_capacitance(text, KIT_FLOP, "D", str(path))
+        c_clk = ds.pin_capacitance(text, KIT_FLOP, "CLK", str(path))
+
+        def mean_of(cell, pin, rel, kind, x1, x2):
+            return ds.mean([ds.interp(*ds.lib_table(text, cell, pin, rel, kind.format(e), None,
+                                                    str(path)), x1, x2)
+                            for e in ("rise", "fall")])
+
+        clock = mean_of(KIT_BUFFER, "X", "A", "{}_transition", CLOCK_SLEW_NS, c_clk)
+        tcq = mean_of(KIT_FLOP, "Q_N", "CLK", "cell_{}", clock, c_d + LOAD_PF)
+        q_slew = mean_of(KIT_FLOP, "Q_N", "CLK", "{}_transition", clock, c_d + LOAD_PF)
+        tsu = max(latch_sheet.constraint(text, KIT_FLOP, "D", "CLK", "setup", t,
+                                         (q_slew, clock), str(path))
+                  for t in ("rise_constraint", "fall_constraint"))
+    except (ds.SheetError, OSError, KeyError) as e:
+        raise DividerError(f"kit estimate at {corner_name}: {e}") from None
+    return 1.0 / ((tcq + tsu) * 1e-9)
+
+
+ESTIMATES = {"mcml": mcml_estimate, "kit": kit_estimate}
 
 
 # One run
@@ -190,24 +256,30 @@ def run_once(kind, corner, f, work, folder=EXTRACTED):
     return judge(w["t"], w["q"], w["q_n"], period, zero, one)
 
 
-def search(kind, corner_name, out, folder=EXTRACTED):
-    """One divider's bisection at one corner, as a dict for the JSON."""
+def search(kind, corner_name, out, folder=EXTRACTED, pool=None, guess=None):
+    """One divider's bisection at one corner, as a dict for the JSON; its runs go to `pool`
+    when one is given."""
     corner = ngspice.corner(corner_name)
     runs = []
     begin = time.time()
 
     def passes(f):
-        ok, reason, margin = run_once(kind, corner, f, Path(out) / corner_name / kind /
-                                      f"run{len(runs)}_{f / 1e9:.4f}ghz", folder)
+        work = Path(out) / corner_name / kind / f"run{len(runs)}_{f / 1e9:.4f}ghz"
+        if pool:
+            ok, reason, margin = pool.submit(run_once, kind, corner, f, work, folder).result()
+        else:
+            ok, reason, margin = run_once(kind, corner, f, work, folder)
         runs.append({"ghz": round(f / 1e9, 4), "divides": ok, "reason": reason,
                      "margin_mv": None if margin is None else round(margin * 1000, 1)})
         return ok
 
     try:
-        lo, hi, _ = bisect(passes)
+        guess = guess or ESTIMATES[kind](corner_name)
+        lo, hi, _, moves = bisect(passes, guess)
     except (DividerError, ngspice.SpiceError) as e:
         raise DividerError(f"{kind} divider at {corner_name}: {e}") from None
-    return {"ghz": round(lo / 1e9, 3), "fails_ghz": round(hi / 1e9, 3), "runs": runs,
+    return {"ghz": round(lo / 1e9, 3), "fails_ghz": round(hi / 1e9, 3),
+            "estimate_ghz": round(guess / 1e9, 3), "moves": moves, "runs": runs,
             "begin": begin, "end": time.time()}
 
 
@@ -221,13 +293,17 @@ def main(argv=None):
         names = a.corner or list(ngspice.corners())
         for c in names:
             ngspice.corner(c)
-        print(f"== divider: {RUNS} runs a search (the bounds {BOUNDS_HZ[0] / 1e9:g} and "
-              f"{BOUNDS_HZ[1] / 1e9:g} GHz, then {STEPS} halvings), {SETTLE_CYCLES} clock "
-              f"periods of start-up, {JUDGED_CYCLES} judged")
+        print(f"== divider: {RUNS} runs a search (the bracket from the estimate / {BELOW:g} "
+              f"to x {ABOVE:g}, then {STEPS} halvings; a run more for each move), "
+              f"{SETTLE_CYCLES} clock periods of start-up, {JUDGED_CYCLES} judged")
         date = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
         jobs = [(kind, c) for c in names for kind in DIVIDERS]
-        with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            found = list(ex.map(lambda j: search(j[0], j[1], a.out), jobs))
+        # Every search leads its own chain of runs on one shared pool, so that no worker
+        # waits while another search has a run to make.
+        with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool, \
+                ThreadPoolExecutor(max_workers=len(jobs)) as lead:
+            started = [lead.submit(search, kind, c, a.out, EXTRACTED, pool) for kind, c in jobs]
+            found = [f.result() for f in started]
     except (DividerError, ngspice.SpiceError) as e:
         print(f"divider: {e}", file=sys.stderr)
         return 1
@@ -239,13 +315,14 @@ def main(argv=None):
         seconds = (max(r.pop("end") for r in each.values())
                    - min(r.pop("begin") for r in each.values()))
         record = {"corner": c, "date": date, "seconds": round(seconds, 1),
-                  "bounds_ghz": [b / 1e9 for b in BOUNDS_HZ], "runs": RUNS,
+                  "bracket": {"below": BELOW, "above": ABOVE, "steps": STEPS},
                   "settle_cycles": SETTLE_CYCLES, "judged_cycles": JUDGED_CYCLES, **each}
         path = Path(a.out) / f"{c}.json"
         path.write_text(json.dumps(record, indent=1) + "\n")
         print(f"== {c} ({record['seconds']:.0f} s, {path})")
         for kind, r in each.items():
             print(f"divider_{kind}_ghz = {r['ghz']}")
+            print(f"divider_{kind}_runs = {len(r['runs'])}")
     return 0
 
 

@@ -1,8 +1,10 @@
 # -----------------------------------------------------------------------------
 # latch.py: the MCML D-latch characterised on its extracted netlist
 # -----------------------------------------------------------------------------
-"""The D-latch's arcs and constraints on its extracted netlist: D to Q while transparent,
-CLK to Q as it opens, and setup and hold of D against the closing edge of CLK."""
+"""Characterises the MCML D-latch on its extracted netlist.
+
+D to Q while transparent, CLK to Q as it opens, and setup and hold of D against the closing
+edge of CLK."""
 
 import argparse
 import json
@@ -101,7 +103,7 @@ def static_deck(ports, corner, netlist):
         d += f"vac_{pin.lower()} {pin.lower()}_b {pin.lower()} dc 0 ac 0\n"
     d += "vvdd_b vdd_b 0 {vdd}\n" + _sources("b", 1, 1, lo, hi) + _instance(ports, "b", "vdd_b")
     d += ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\n"
-    d += f"tran 5p {STATIC_STOP_S:.6g}\n"
+    d += f"tran 5p {STATIC_STOP_S:.6g}\nwrnodev {ch.STATE_FILE}\n"
     for tag, *_ in _states():
         for o in OUTS:
             d += f'let x = v({o.lower()}_{tag})[length(time) - 1]\necho "v_{o}_{tag} = $&x"\n'
@@ -116,42 +118,49 @@ def static_deck(ports, corner, netlist):
     return d
 
 
-def clock_deck(ports, corner, netlist, slew_ns, tag):
-    """CLK rising (CLK_N falling) at one slew into every load on two copies: one holding Q at
-    0 with D at 1 (d1), one holding Q at 1 with D at 0 (d0)."""
+def clock_deck(ports, corner, netlist, tag, states):
+    """CLK rising (CLK_N falling) at every slew into every load on two copies: one holding Q
+    at 0 with D at 1 (d1), one holding Q at 1 with D at 0 (d0), each from its settled state
+    in `states` (d1, d0). Returns the deck and [(slew index, load, D level, file, times)]."""
     vdd = corner["vdd"]
     lo, hi = ch.levels(vdd)
-    dur = slew_ns * 1e-9 / ch.RAMP_SHARE
-    t0 = ch.LEAD_S + dur / 2
-    tstep = 10e-12 + dur / 100
-    tstop = t0 + dur + ch.SETTLE_S
-    d = f"* clock {CELL} slew {slew_ns} ns\n" + ch._header(corner, netlist)
+    d = f"* clock {CELL}\n" + ch._header(corner, netlist)
     d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
     for data in (1, 0):
         c = f"d{data}"
         d += f"vvdd_{c} vdd_{c} 0 {{vdd}}\n"
         d += f"vd_{c} d_{c} 0 {hi if data else lo}\nvd_n_{c} d_n_{c} 0 {lo if data else hi}\n"
-        d += f"vclk_{c} clk_{c} 0 pwl({ch.ramp(t0, dur, lo, hi).strip('[] ')})\n"
-        d += f"vclk_n_{c} clk_n_{c} 0 pwl({ch.ramp(t0, dur, hi, lo).strip('[] ')})\n"
-        d += _instance(ports, c, f"vdd_{c}") + _ic(c, 1 - data, vdd)
+        d += f"vclk_{c} clk_{c} 0 {lo}\nvclk_n_{c} clk_n_{c} 0 {hi}\n"
+        d += _instance(ports, c, f"vdd_{c}")
         for o in OUTS:
             d += f"cload_{o.lower()}_{c} {o.lower()}_{c} 0 1f\n"
+    d += ngspice.ic_lines({**states["d1"], **states["d0"]})
     d += ch.TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
     files = []
-    for cap in ch.LOADS_PF:
-        for data in (1, 0):
-            for o in OUTS:
-                d += f"alter cload_{o.lower()}_d{data} = {cap * 1e-12:.6g}\n"
-        d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
+    for k, slew_ns in enumerate(ch.SLEWS_NS):
+        dur = slew_ns * 1e-9 / ch.RAMP_SHARE
+        t0 = ch.LEAD_S + dur / 2
+        tstep = 10e-12 + dur / 100
+        tstop = t0 + dur + ch.SETTLE_S
+        times = dict(start=t0, dur=dur)
         for data in (1, 0):
             c = f"d{data}"
-            f = f"{tag}_{cap}_{c}.txt"
-            files.append((cap, data, f))
-            d += (f"wrdata {f} v(clk_{c}) v(clk_n_{c}) v(q_{c}) v(q_n_{c}) i(vclk_{c}) "
-                  f"i(vclk_n_{c}) i(vvdd_{c})\n")
-        d += "destroy all\n"
+            d += f"alter @vclk_{c}[pwl] = {ch.ramp(t0, dur, lo, hi)}\n"
+            d += f"alter @vclk_n_{c}[pwl] = {ch.ramp(t0, dur, hi, lo)}\n"
+        for cap in ch.LOADS_PF:
+            for data in (1, 0):
+                for o in OUTS:
+                    d += f"alter cload_{o.lower()}_d{data} = {cap * 1e-12:.6g}\n"
+            d += f"tran {tstep:.6g} {tstop:.6g} 0 {10 * tstep:.6g}\n"
+            for data in (1, 0):
+                c = f"d{data}"
+                f = f"{tag}_s{k}_{cap}_{c}.txt"
+                files.append((k, cap, data, f, times))
+                d += (f"wrdata {f} v(clk_{c}) v(clk_n_{c}) v(q_{c}) v(q_n_{c}) i(vclk_{c}) "
+                      f"i(vclk_n_{c}) i(vvdd_{c})\n")
+            d += "destroy all\n"
     d += ".endc\n.end\n"
-    return d, files, dict(start=t0, dur=dur)
+    return d, files
 
 
 def searches(kind):
@@ -160,13 +169,15 @@ def searches(kind):
             for sc in CONSTRAINT_SLEWS_NS]
 
 
-def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None):
+def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None, nodes=None):
     """One copy of the latch a search (those `picked`, or all), each with D moved at its
-    offset from the closing edge: before it by the setup, after it by the hold."""
+    offset from the closing edge: before it by the setup, after it by the hold. With the
+    static run's `nodes`, each copy starts from its settled transparent state."""
     vdd = corner["vdd"]
     lo, hi = ch.levels(vdd)
     d = f"* {kind} {CELL}\n" + ch._header(corner, netlist)
     d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+    start = {}
     vec = []
     for k, ((edge, sd, sc), off) in enumerate(zip(searches(kind), offsets_ps)):
         if picked is not None and k not in picked:
@@ -185,6 +196,10 @@ def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None):
         for o in OUTS:
             d += f"c{o.lower()}_{tag} {o.lower()}_{tag} 0 {CONSTRAINT_LOAD_PF * 1e-12:.6g}\n"
         vec += [f"v(q_{tag})", f"v(q_n_{tag})"]
+        if nodes is not None:
+            s = "t0" if edge == "rise" else "t1"
+            start.update(ngspice.copy_state(nodes, (f"x{s}", f"_{s}"), (f"x{tag}", f"_{tag}")))
+    d += ngspice.ic_lines(start)
     d += ch.TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
     d += f"tran 10p {EDGE_S + AFTER_S:.6g}\nwrdata constraints.txt {' '.join(vec)}\n.endc\n.end\n"
     return d
@@ -226,43 +241,47 @@ def bisect(run, bracket, n, steps=BISECT_STEPS):
     return list(zip(lo, hi))
 
 
-def constraints(ports, corner, netlist, work, jobs=1):
-    """({kind: {D edge: 3 x 3 rows, D slew by CLK slew, in ns}}, ngspice runs). Each entry is
-    the passing end of its search's last interval. A step's searches are shared out over
-    `jobs` decks that run side by side."""
+def constraints(ports, corner, netlist, work, jobs=1, nodes=None, pool=None):
+    """({kind: {D edge: 3 x 3 rows, D slew by CLK slew, in ns}}, bisection steps). Each entry
+    is the passing end of its search's last interval. A step's searches are shared out over
+    DECKS decks that run side by side, and the setup and hold searches run at once."""
     lo, hi = ch.levels(corner["vdd"])
-    count = [0]
-    tables = {}
-    for kind, bracket in (("setup", SETUP_BRACKET_PS), ("hold", HOLD_BRACKET_PS)):
+
+    def one_kind(kind, bracket, ex):
         kinds = searches(kind)
+        count = [0]
         # A fixed share of the searches a deck, whatever the worker count: ngspice's time
         # steps follow every copy in a deck, so a share that followed the workers moved a
         # boundary by one bisection step between a 2-core and a 4-core build.
         parts = [list(range(len(kinds)))[j::DECKS] for j in range(DECKS)]
 
-        def part(args, kind=kind, kinds=kinds):
-            step, j, offsets = args
+        def part(step, j, offsets):
             folder = Path(work) / f"{kind}_{step}_{j}"
-            ngspice.run(constraint_deck(ports, corner, netlist, kind, offsets, parts[j]),
+            ngspice.run(constraint_deck(ports, corner, netlist, kind, offsets, parts[j], nodes),
                         folder, f"{kind}.sp")
             names = [f"{o}{k}" for k in parts[j] for o in ("q", "qn")]
             w = measure.read_wrdata(folder / "constraints.txt", names)
             return {k: judge(w["t"], w[f"q{k}"], w[f"qn{k}"], kind, kinds[k][0], hi - lo)
                     for k in parts[j]}
 
-        def run(offsets, kind=kind):
+        def run(offsets):
             count[0] += 1
             got = {}
-            with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-                for res in ex.map(part, [(count[0], j, offsets) for j in range(len(parts))]):
-                    got.update(res)
+            for f in [ex.submit(part, count[0], j, offsets) for j in range(len(parts))]:
+                got.update(f.result())
             return [got[k] for k in range(len(kinds))]
 
         found = bisect(run, bracket, len(kinds))
-        tables[kind] = {edge: [[found[kinds.index((edge, sd, sc))][1] / 1000
-                                for sc in CONSTRAINT_SLEWS_NS] for sd in CONSTRAINT_SLEWS_NS]
-                        for edge in ("rise", "fall")}
-    return tables, count[0]
+        table = {edge: [[found[kinds.index((edge, sd, sc))][1] / 1000
+                         for sc in CONSTRAINT_SLEWS_NS] for sd in CONSTRAINT_SLEWS_NS]
+                 for edge in ("rise", "fall")}
+        return table, count[0]
+
+    with ch._pool(pool, jobs) as ex, ThreadPoolExecutor(max_workers=2) as lead:
+        started = {kind: lead.submit(one_kind, kind, bracket, ex)
+                   for kind, bracket in (("setup", SETUP_BRACKET_PS), ("hold", HOLD_BRACKET_PS))}
+        done = {kind: f.result() for kind, f in started.items()}
+    return {kind: got[0] for kind, got in done.items()}, sum(got[1] for got in done.values())
 
 
 def _edge_energy(t, ivdd, vdd, p_before, p_after, t_mid, t_from):
@@ -272,7 +291,8 @@ def _edge_energy(t, ivdd, vdd, p_before, p_after, t_mid, t_from):
     return e - p_before * (t_mid - t_from) - p_after * (t[-1] - t_mid)
 
 
-def characterise(corner_name, outdir, jobs=1, netlist=None):
+def characterise(corner_name, outdir, jobs=1, netlist=None, pool=None):
+    """Characterises the latch at one corner into OUTDIR/CORNER/mcml_dlat_1.json."""
     corner = ngspice.corner(corner_name)
     netlist = Path(netlist or ROOT / f"build/extracted/{CELL}.spice")
     if not netlist.is_file():
@@ -284,7 +304,9 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
     in_lo, in_hi = ch.levels(vdd)
 
     # Static run: levels and power of every state
-    out = ngspice.run(static_deck(ports, corner, netlist), work / "static", "static.sp")
+    with ch._pool(pool, jobs) as ex:
+        out = ex.submit(ngspice.run, static_deck(ports, corner, netlist), work / "static",
+                        "static.sp").result()
     keys = [f"v_{o}_{s}" for o in OUTS for s, *_ in _states()] + [f"p_{s}" for s, *_ in _states()]
     keys += [f"c_{b}" for b in BIAS]
     fig = {k: v[-1] for k, v in ngspice.figures(out, keys).items()}
@@ -299,33 +321,43 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
               for o in OUTS}
     out_hi = {o: min(lv[o] for lv in levels.values() if lv[o] > lv[[x for x in OUTS if x != o][0]])
               for o in OUTS}
+    nodes = ngspice.read_nodes(work / "static" / ch.STATE_FILE)
 
-    # Timing runs: the D pair while transparent, CLK opening the latch
-    jobs_list = [("d", k) for k in range(len(ch.SLEWS_NS))] + [("clk", k) for k in range(len(ch.SLEWS_NS))]
-
-    def one(job):
-        kind, k = job
-        tag = f"{kind}_s{k}"
-        if kind == "d":
-            deck, files, tm = ch.timing_deck(CELL, ports, DESC, corner, netlist, DATA,
-                                             ch.SLEWS_NS[k], tag)
+    # Timing runs: the D pair while transparent, CLK opening the latch, each from the static
+    # run's state before its edge; the constraint searches run beside them
+    def one(kind):
+        if kind == "clk":
+            held = {f"d{v}": ngspice.copy_state(nodes, (f"x{s}", f"_{s}"), (f"xd{v}", f"_d{v}"),
+                                                f"vdd_d{v}") for v, s in ((1, "h0"), (0, "h1"))}
+            deck, files = clock_deck(ports, corner, netlist, kind, held)
         else:
-            deck, files, tm = clock_deck(ports, corner, netlist, ch.SLEWS_NS[k], tag)
-        ngspice.run(deck, work / f"{kind}_slew{k}", "timing.sp", runs=len(files))
-        return kind, k, files, tm
+            edge = kind.split("_")[1]
+            s = "t0" if edge == "rise" else "t1"
+            state = ngspice.copy_state(nodes, (f"x{s}", f"_{s}"), ("xdut", ""))
+            deck, files = ch.edge_deck(CELL, ports, DESC, corner, netlist, DATA, edge, kind,
+                                       state)
+        ngspice.run(deck, work / kind, "timing.sp", runs=len(files))
+        return kind, files
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        results = list(ex.map(one, jobs_list))
+    jobs_list = ["d_rise", "d_fall", "clk"]
+    print(f"characterise {CELL} {corner_name}: 1 static run, {len(jobs_list)} timing runs of "
+          f"{len(ch.SLEWS_NS) * len(ch.LOADS_PF)} transients each, and "
+          f"{2 * (BISECT_STEPS + 2)} constraint steps of {DECKS} runs", flush=True)
+    with ch._pool(pool, jobs) as ex:
+        timing = [ex.submit(one, kind) for kind in jobs_list]
+        cons, cons_runs = constraints(ports, corner, netlist, work / "constraints", jobs,
+                                      nodes, ex)
+        results = [f.result() for f in timing]
     shape = lambda: [[None] * len(ch.LOADS_PF) for _ in ch.SLEWS_NS]
     tabs = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
             "fall_energy")
     tables = {p: {o: {tab: shape() for tab in tabs} for o in OUTS} for p in ("D", "CLK")}
     caps = {p: [] for p in DATA + CLOCK}
     thr = (ch.INPUT_THRESHOLD_PCT, ch.OUTPUT_THRESHOLD_PCT)
-    for kind, k, files, tm in results:
-        for c, edge, f in files:
+    for kind, files in results:
+        for k, c, edge, f, tm in files:
             j = ch.LOADS_PF.index(c)
-            if kind == "d":
+            if kind != "clk":
                 names = ["in", "in_n", "q", "q_n", "iin", "iin_n", "ivdd"]
                 rising_in = edge == "rise"
                 before, after = ("t0", "t1") if rising_in else ("t1", "t0")
@@ -340,9 +372,11 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
                 pins = CLOCK
                 t_mid = tm["start"] + tm["dur"] / 2
                 t_from = None
-            w = measure.read_wrdata(work / f"{kind}_slew{k}" / f, names)
+            w = measure.read_wrdata(work / kind / f, names)
             t = w["t"]
-            t0 = t[0] if t_from is None else t_from
+            # The first sample is the operating point held by .ic, whose source currents
+            # read 0: charge and energy are taken from the second sample on.
+            t0 = t[1] if t_from is None else t_from
             for p, ivec in zip(pins, ("iin", "iin_n")):
                 q = measure.integrate(t, w[ivec], t0, t[-1])
                 caps[p].append(abs(q) / (in_hi - in_lo))
@@ -358,7 +392,7 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
                                          o_rising, after_t)
                 sl = measure.slew(t, w[o.lower()], ends, o_rising, after=after_t)
                 kind_out = "rise" if o_rising else "fall"
-                tab = tables["D" if kind == "d" else "CLK"][o]
+                tab = tables["CLK" if kind == "clk" else "D"][o]
                 row = k
                 tab[f"cell_{kind_out}"][row][j] = (t_out - t_in) * 1e9
                 tab[f"{kind_out}_transition"][row][j] = sl * 1e9
@@ -369,9 +403,6 @@ def characterise(corner_name, outdir, jobs=1, netlist=None):
             for name, rows in tables[p][o].items():
                 if any(v is None or not math.isfinite(v) for r in rows for v in r):
                     raise LatchError(f"{corner_name}: {o} {name} from {p} has holes")
-
-    # Setup and hold of D against the closing edge
-    cons, cons_runs = constraints(ports, corner, netlist, work / "constraints", jobs)
 
     data = {
         "cell": CELL, "kind": "latch", "corner": corner_name, "vdd": vdd,
@@ -399,8 +430,8 @@ def main(argv=None):
     ap.add_argument("--netlist", help=f"this netlist instead of build/extracted/{CELL}.spice")
     a = ap.parse_args(argv)
     try:
-        for c in a.corner:
-            print(f"wrote {characterise(c, a.out, a.jobs, a.netlist)}", flush=True)
+        for path in ch.run_all([CELL], a.corner, a.out, a.jobs, a.netlist):
+            print(f"wrote {path}", flush=True)
     except (LatchError, ch.CharError, measure.MeasureError, ngspice.SpiceError, KeyError) as e:
         print(f"latch: {e}", file=sys.stderr)
         return 1

@@ -76,13 +76,25 @@ def _check(data, desc):
                            f"expected {states}")
 
 
-def _power_group(rel, when, table, s1, s0, p):
+def _power_group(rel, when, rise, fall, s1, s0, p):
     """One internal_power group: the rise and fall energy of one arc."""
     out = [f'{p}  internal_power () {{\n{p}    related_pin : "{rel}";\n' + when]
-    for tab, src in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-        out.append(_table(tab, f"{LIBRARY}_power", s1, s0, table[src], p + "    "))
+    for tab, rows in (("rise_power", rise), ("fall_power", fall)):
+        out.append(_table(tab, f"{LIBRARY}_power", s1, s0, rows, p + "    "))
     out.append(f"{p}  }}\n")
     return "".join(out)
+
+
+def split_energy(tables, outputs):
+    """{output: (rise_power, fall_power)} of one arc from the characteriser's tables of each
+    output. Two outputs of opposite sense share each edge evenly: an output's fall is half
+    the edge on which the other output rises. Any other cell keeps its tables."""
+    names = list(outputs)
+    if len(names) != 2 or outputs[names[0]] * outputs[names[1]] >= 0:
+        return {o: (tables[o]["rise_energy"], tables[o]["fall_energy"]) for o in names}
+    half = {o: [[v / 2 for v in r] for r in tables[o]["rise_energy"]] for o in names}
+    a, b = names
+    return {a: (half[a], half[b]), b: (half[b], half[a])}
 
 
 LATCH_WHEN = {"t1": "D&!D_N&CLK&!CLK_N", "t0": "!D&D_N&CLK&!CLK_N",
@@ -155,7 +167,8 @@ def latch_text(data, area):
             out.append(f"{p}  }}\n")
         for src, rel, _, kind in arcs:
             when = f'{p}    when : "CLK&!CLK_N";\n' if kind == "combinational" else ""
-            out.append(_power_group(rel, when, data["tables"][src][o], s1, s0, p))
+            rise, fall = split_energy(data["tables"][src], {"Q": 1, "Q_N": -1})[o]
+            out.append(_power_group(rel, when, rise, fall, s1, s0, p))
         out.append(f"{p}}}\n")
     out.append("  }\n")
     return "".join(out)
@@ -210,10 +223,13 @@ def cell_text(data, area):
                 out.append(_table(tab, f"{LIBRARY}_delay", s1, s0, t[tab], p + "    "))
             out.append(f"{p}  }}\n")
 
-        # Each edge's energy is booked on the output it charges. Both pins of a pair carry it,
-        # since a power tool shares an output's energy out over its related pins by activity.
+        # Each edge's energy is split evenly between the two outputs that switch on it, so
+        # that each output's rise plus fall covers a whole input cycle and a power tool still
+        # counts each edge once. Both pins of a pair carry it, since a power tool shares an
+        # output's energy out over its related pins by activity.
         for pair, rel, _, when, _ in arcs:
-            out.append(_power_group(rel, when, data["tables"][pair][o], s1, s0, p))
+            rise, fall = split_energy(data["tables"][pair], desc["outputs"])[o]
+            out.append(_power_group(rel, when, rise, fall, s1, s0, p))
         out.append(f"{p}}}\n")
     out.append("  }\n")
     return "".join(out)

@@ -82,6 +82,17 @@ def subckt(text, cell):
     raise SpiceError(f".subckt {cell} has no .ends")
 
 
+def _number(text, what):
+    """A finite number read from ngspice's output; `what` names it in the error."""
+    try:
+        v = float(text)
+    except ValueError:
+        raise SpiceError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(v):
+        raise SpiceError(f"{what} is not finite: {text!r}")
+    return v
+
+
 def figures(out, names):
     """{name: [values]} for each expected name, in print order. A figure line that does not
     read as a finite number, or a name printed nowhere, is an error."""
@@ -90,17 +101,63 @@ def figures(out, names):
         m = FIGURE.match(ln.strip())
         if not m or m.group(1) not in got:
             continue
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise SpiceError(f"figure {m.group(1)} is not a number: {m.group(2)!r}") from None
-        if not math.isfinite(v):
-            raise SpiceError(f"figure {m.group(1)} is not finite: {m.group(2)!r}")
-        got[m.group(1)].append(v)
+        got[m.group(1)].append(_number(m.group(2), f"figure {m.group(1)}"))
     missing = [n for n, v in got.items() if not v]
     if missing:
         raise SpiceError(f"figures never printed: {', '.join(missing)}")
     return got
+
+
+# Settled states. `wrnodev` writes every node of a solved circuit as `.ic v(node) = value`;
+# a later deck that starts from the same state takes those lines, renamed to its own copy,
+# and its operating point then converges at once instead of by gmin stepping.
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+FIXTURE_NODES = ("vbn", "vbp", "vddb")
+
+
+def read_nodes(path):
+    """{node: volts} of a `wrnodev` file; a line that is neither a comment nor a node is an
+    error, and so is a file without nodes."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise SpiceError(f"cannot read the settled state {path}: {e}") from None
+    got = {}
+    for k, ln in enumerate(text.splitlines()):
+        if not ln.strip() or ln.startswith("*"):
+            continue
+        m = NODE_LINE.match(ln.strip())
+        if not m:
+            raise SpiceError(f"{path}:{k + 1}: not a node line: {ln!r}")
+        got[m.group(1).lower()] = _number(m.group(2), f"{path}:{k + 1}: {ln!r}")
+    if not got:
+        raise SpiceError(f"{path}: no nodes")
+    return got
+
+
+def copy_state(nodes, source, target, vdd="vdd"):
+    """{node: volts} of one copy of a cell and of the bias fixture, renamed from the copy
+    `source` (instance, node suffix) to `target`; the copy's supply becomes `vdd`."""
+    (s_inst, s_suffix), (t_inst, t_suffix) = source, target
+    if not s_suffix:
+        raise SpiceError("a source copy needs a node suffix of its own")
+    got = {}
+    for n, v in nodes.items():
+        if n in FIXTURE_NODES or n.startswith("xbias."):
+            got[n] = v
+        elif n.startswith(s_inst + "."):
+            got[t_inst + n[len(s_inst):]] = v
+        elif "." not in n and n.endswith(s_suffix):
+            base = n[:-len(s_suffix)]
+            got[vdd if base == "vdd" else base + t_suffix] = v
+    if not any(n.startswith(t_inst + ".") for n in got):
+        raise SpiceError(f"the settled state has no node of copy {s_inst}")
+    return got
+
+
+def ic_lines(state):
+    """`.ic` lines of a settled state, one node a line."""
+    return "".join(f".ic v({n}) = {v:.9g}\n" for n, v in sorted(state.items()))
 
 
 def _tail(text, n=15):

@@ -44,7 +44,7 @@ def char_data(name):
         "leakage_nw": {s: 110000.0 + 1000.0 * k for k, s in enumerate(states)},
         "capacitance_pf": {p: round(0.011 + 0.0001 * k, 6) for k, p in enumerate(pins)},
         "bias_capacitance_pf": {"VBN": 0.0122, "VBP": 0.0118},
-        "tables": tabs, "runs": 1 + 5 * len(desc["pairs"]),
+        "tables": tabs, "runs": 1 + 2 * len(desc["pairs"]),
     }
 
 
@@ -186,10 +186,13 @@ def test_and2_internal_power_per_output_and_pin():
         assert [(g[0], g[2], g[3]) for g in got] == [
             ("A", "B&!B_N", None), ("A_N", "B&!B_N", None),
             ("B", "A&!A_N", None), ("B_N", "A&!A_N", None)], out
-        # rise_energy base: pair + 0.1 x (6 k + 5); its middle adds 0.011.
+        # rise_energy base: pair + 0.1 x (6 k + 5); its middle adds 0.011. An output's
+        # rise_power is half its own rise_energy, its fall_power half the other output's.
         for (rel, *_, g), pair in zip(got, (1, 1, 2, 2)):
-            tab = verilog._block(g, r"\brise_power\s*\(\s*\w+\s*\)")
-            assert verilog.middle(tab) == pytest.approx(pair + 0.1 * (6 * k + 5) + 0.011), rel
+            for kind, other in (("rise_power", k), ("fall_power", 1 - k)):
+                tab = verilog._block(g, rf"\b{kind}\s*\(\s*\w+\s*\)")
+                want = (pair + 0.1 * (6 * other + 5) + 0.011) / 2
+                assert verilog.middle(tab) == pytest.approx(want), (rel, kind)
 
 
 def test_and2_input_capacitance_on_every_pin():
@@ -240,14 +243,39 @@ def test_buffer_gives_no_when_in_its_arcs():
     assert [attribute(g, "when") for g in leak] == ["A&!A_N", "!A&A_N"]
 
 
-# 5. one ngspice characterisation of the AND2 schematic, smallest slew only
+# 5. each edge's energy split between two outputs
+@pytest.mark.parametrize("name", ["mcml_buf_1", "mcml_c2m_1"])
+def test_two_outputs_split_each_edge_evenly(name):
+    # Middles are base + 0.011. rise_energy from A: Y 1.5, Y_N 2.1. Y's fall is half the edge
+    # on which Y_N rises, and Y_N's fall half the edge on which Y rises.
+    text = lib_text(char_data(name))
+    for out, rise, fall in (("Y", 0.7555, 1.0555), ("Y_N", 1.0555, 0.7555)):
+        got = groups(text, out, "internal_power")
+        assert got, out
+        for rel, *_, g in got:
+            for kind, want in (("rise_power", rise), ("fall_power", fall)):
+                tab = verilog._block(g, rf"\b{kind}\s*\(\s*\w+\s*\)")
+                assert verilog.middle(tab) == pytest.approx(want), (out, rel, kind)
+
+
+def test_one_output_keeps_its_energy_tables():
+    # The M2C's Y from A: rise_energy 1.5, fall_energy 1.6, middles 1.511 and 1.611.
+    got = groups(lib_text(char_data("mcml_m2c_1")), "Y", "internal_power")
+    assert [g[0] for g in got] == ["A", "A_N"]
+    for rel, *_, g in got:
+        for kind, want in (("rise_power", 1.511), ("fall_power", 1.611)):
+            tab = verilog._block(g, rf"\b{kind}\s*\(\s*\w+\s*\)")
+            assert verilog.middle(tab) == pytest.approx(want), (rel, kind)
+
+
+# 6. one ngspice characterisation of the AND2 schematic, smallest slew only
 def test_and2_schematic_characterises_at_the_smallest_slew(tmp_path, monkeypatch, capsys):
     # The schematic has no wiring parasitics: these figures are for development only.
     monkeypatch.setattr(ch, "SLEWS_NS", [0.01])
     path = ch.characterise("mcml_and2_1", "typ_1p20V_25C", tmp_path, jobs=2, netlist=AND2)
-    assert "3 ngspice runs (1 static, 2 pairs x 1 slews)" in capsys.readouterr().out
+    assert "5 ngspice runs (1 static, 2 pairs x 2 edges)" in capsys.readouterr().out
     data = json.loads(path.read_text())
-    assert data["runs"] == 3 and sorted(data["tables"]) == ["A", "B"]
+    assert data["runs"] == 5 and sorted(data["tables"]) == ["A", "B"]
     # Each state's power is one tail's current from 1.2 V: 90 .. 110 uA.
     assert sorted(data["leakage_nw"]) == ["s00", "s01", "s10", "s11"]
     for s, p in data["leakage_nw"].items():
@@ -264,7 +292,7 @@ def test_and2_schematic_characterises_at_the_smallest_slew(tmp_path, monkeypatch
     assert text.count("{") == text.count("}")
 
 
-# 6. the converters' CMOS pins
+# 7. the converters' CMOS pins
 C2M_PORTS = ["A", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
 
 

@@ -179,9 +179,9 @@ def test_kit_controlling_level_fails():
         datasheet.kit_sense("(A*B)", "A", {"B": 0})
 
 
-@pytest.mark.skipif(not (ROOT / "build/extracted/sg13g2_and2_1.spice").is_file(),
-                    reason="no extracted build/extracted/sg13g2_and2_1.spice (make extract)")
 def test_kit_deck_holds_b_at_vdd():
+    assert (ROOT / "build/extracted/sg13g2_and2_1.spice").is_file(), \
+        "no extracted build/extracted/sg13g2_and2_1.spice (make extract)"
     cell = datasheet.Cell("sg13g2_and2_1", TT, AND2, "A", "(A*B)")
     deck = cell.deck("t", "0", "0", 0.008, "")
     assert "vhold_b hold_b 0 1.2\n" in deck
@@ -189,9 +189,9 @@ def test_kit_deck_holds_b_at_vdd():
     assert "cload_x x 0 8e-15\n" in deck and "cload_b" not in deck
 
 
-@pytest.mark.skipif(not (ROOT / "build/extracted/mcml_and2_1.spice").is_file(),
-                    reason="no extracted netlist build/extracted/mcml_and2_1.spice (make extract)")
 def test_mcml_deck_holds_b_at_the_weakest_one():
+    assert (ROOT / "build/extracted/mcml_and2_1.spice").is_file(), \
+        "no extracted netlist build/extracted/mcml_and2_1.spice (make extract)"
     from ensteer import characterise as ch
     lo, hi = ch.levels(TT["vdd"])
     cell = datasheet.Cell("mcml_and2_1", TT, AND2)
@@ -373,9 +373,9 @@ def test_prbs_supply_current_peak_to_peak_and_its_edges(monkeypatch, tmp_path):
     assert got["wave"]["t"][0] == pytest.approx(0.0)
 
 
-@pytest.mark.skipif(not (ROOT / "build/extracted/mcml_buf_1.spice").is_file(),
-                    reason="no extracted netlist build/extracted/mcml_buf_1.spice (make extract)")
 def test_transfer_deck_drives_the_pair_from_one_differential_source():
+    assert (ROOT / "build/extracted/mcml_buf_1.spice").is_file(), \
+        "no extracted netlist build/extracted/mcml_buf_1.spice (make extract)"
     cell = datasheet.Cell("mcml_buf_1", TT, BUF)
     inputs = "vdiff diff 0 dc 0\nbin in 0 v = 1 + v(diff) / 2\nbin_n in_n 0 v = 1 - v(diff) / 2\n"
     deck = cell.deck("t", "0", "0", 0.008, "", inputs)

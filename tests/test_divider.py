@@ -4,6 +4,7 @@
 
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -93,33 +94,109 @@ def test_a_run_too_short_to_judge_is_an_error():
 
 
 # 2. the bisection
-@pytest.mark.parametrize("edge_ghz", [0.26, 0.9, 3.3, 15.5])
+GUESS = 2e9
+WIDTH = dv.BELOW * dv.ABOVE
+
+
+@pytest.mark.parametrize("edge_ghz", [1.38, 1.6, 2.0, 2.19])
 def test_bisection_runs_its_count_and_picks_the_highest_pass(edge_ghz):
-    lo, hi, tried = dv.bisect(lambda f: f <= edge_ghz * 1e9)
-    assert len(tried) == dv.RUNS == dv.STEPS + 2
-    assert tried[:2] == [(dv.BOUNDS_HZ[0], True), (dv.BOUNDS_HZ[1], False)]
+    lo, hi, tried, moves = dv.bisect(lambda f: f <= edge_ghz * 1e9, GUESS)
+    assert moves == 0 and len(tried) == dv.RUNS == dv.STEPS + 2
+    assert tried[:2] == [(GUESS / dv.BELOW, True), (GUESS * dv.ABOVE, False)]
     assert lo == max(f for f, ok in tried if ok)
     assert hi == min(f for f, ok in tried if not ok)
     assert lo <= edge_ghz * 1e9 < hi
-    assert hi / lo == pytest.approx((dv.BOUNDS_HZ[1] / dv.BOUNDS_HZ[0]) ** (1 / 2 ** dv.STEPS))
+    assert hi / lo == pytest.approx(WIDTH ** (1 / 2 ** dv.STEPS))
+
+
+def test_last_bracket_is_no_wider_than_the_fixed_bounds_gave():
+    # the former bounds, 0.25 to 16 GHz with 8 halvings, ended 1.64 % wide
+    assert WIDTH ** (1 / 2 ** dv.STEPS) <= (16 / 0.25) ** (1 / 2 ** 8)
 
 
 def test_bisection_sees_both_orders_of_pass_and_fail():
-    # an edge near the lower bound fails every halving, one near the upper passes every one
-    _, _, low = dv.bisect(lambda f: f <= 0.252e9)
-    _, _, high = dv.bisect(lambda f: f <= 15.95e9)
+    # an edge just above the lower end fails every halving, one just below the upper end
+    # passes every one
+    _, _, low, _ = dv.bisect(lambda f: f <= GUESS / dv.BELOW * 1.001, GUESS)
+    _, _, high, _ = dv.bisect(lambda f: f <= GUESS * dv.ABOVE * 0.999, GUESS)
     assert [ok for _, ok in low[2:]] == [False] * dv.STEPS
     assert [ok for _, ok in high[2:]] == [True] * dv.STEPS
 
 
-def test_bisection_whose_lower_bound_fails_is_an_error():
-    with pytest.raises(DividerError, match="does not divide at the lower bound"):
-        dv.bisect(lambda f: False)
+def test_an_edge_just_below_the_bracket_moves_it_down_once():
+    edge = GUESS / dv.BELOW * 0.999
+    lo, hi, tried, moves = dv.bisect(lambda f: f <= edge, GUESS)
+    assert moves == 1 and len(tried) == dv.RUNS + 1
+    assert tried[:2] == [(GUESS / dv.BELOW, False), (GUESS / dv.BELOW / WIDTH, True)]
+    assert lo <= edge < hi and hi / lo == pytest.approx(WIDTH ** (1 / 2 ** dv.STEPS))
 
 
-def test_bisection_whose_upper_bound_passes_is_an_error():
-    with pytest.raises(DividerError, match="still divides at the upper bound"):
-        dv.bisect(lambda f: True)
+def test_an_edge_just_above_the_bracket_moves_it_up_once():
+    edge = GUESS * dv.ABOVE * 1.001
+    lo, hi, tried, moves = dv.bisect(lambda f: f <= edge, GUESS)
+    assert moves == 1 and len(tried) == dv.RUNS + 1
+    assert tried[:3] == [(GUESS / dv.BELOW, True), (GUESS * dv.ABOVE, True),
+                         (GUESS * dv.ABOVE * WIDTH, False)]
+    assert lo <= edge < hi
+
+
+def test_an_edge_far_off_moves_the_bracket_until_it_holds():
+    lo, hi, _, moves = dv.bisect(lambda f: f <= 0.3e9, GUESS)
+    # 2 GHz / 1.45 = 1.38 GHz, then down by 1.595 four times to 0.21 GHz
+    assert moves == 4 and lo <= 0.3e9 < hi
+
+
+def test_bisection_that_never_divides_is_an_error():
+    with pytest.raises(DividerError, match="does not divide down to 0.05 GHz"):
+        dv.bisect(lambda f: False, GUESS)
+
+
+def test_bisection_that_always_divides_is_an_error():
+    with pytest.raises(DividerError, match="still divides at 50 GHz"):
+        dv.bisect(lambda f: True, GUESS)
+
+
+@pytest.mark.parametrize("guess", [0.01e9, 80e9, float("nan")])
+def test_an_estimate_outside_the_limits_is_an_error(guess):
+    with pytest.raises(DividerError, match="lies outside"):
+        dv.bisect(lambda f: f <= 1e9, guess)
+
+
+def test_estimates_come_from_each_dividers_liberty():
+    mcml = dv.mcml_estimate("typ_1p20V_25C")
+    kit = dv.kit_estimate("typ_1p20V_25C")
+    assert 0.5e9 < mcml < 5e9 and 1e9 < kit < 8e9
+
+
+def test_a_missing_liberty_fails_the_estimate(tmp_path):
+    with pytest.raises(DividerError, match="cannot read"):
+        dv.mcml_estimate("typ_1p20V_25C", tmp_path / "none.lib")
+
+
+def old_search(passes):
+    """The former search: fixed bounds 0.25 and 16 GHz, then 8 halvings on a log scale."""
+    lo, hi = 0.25e9, 16e9
+    assert passes(lo) and not passes(hi)
+    for _ in range(8):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if passes(mid) else (lo, mid)
+    return lo, hi
+
+
+def test_the_bracket_gives_the_fixed_bounds_figure_within_their_step(tmp_path):
+    # the kit divider at typ_1p20V_25C on its extracted netlists, both searches in full
+    corner = ngspice.corner("typ_1p20V_25C")
+    count = [0]
+
+    def passes(f):
+        count[0] += 1
+        return dv.run_once("kit", corner, f, tmp_path / f"run{count[0]}")[0]
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        old = ex.submit(old_search, passes)
+        new = dv.search("kit", "typ_1p20V_25C", tmp_path / "new")
+        old_lo, old_hi = old.result()
+    assert abs(math.log(new["ghz"] * 1e9 / old_lo)) <= math.log(old_hi / old_lo) + 1e-3
 
 
 # 3. netlists, decks and runs
@@ -175,17 +252,18 @@ def test_ngspice_error_stops_the_search(tmp_path, monkeypatch):
     monkeypatch.setattr(dv.ngspice, "run", failing)
     monkeypatch.setattr(dv.ngspice, "corner", lambda name: CORNER)
     with pytest.raises(DividerError, match="kit divider at typ_1p20V_25C: .*no such model"):
-        dv.search("kit", "typ_1p20V_25C", tmp_path / "out", tmp_path / "netlists")
+        dv.search("kit", "typ_1p20V_25C", tmp_path / "out", tmp_path / "netlists",
+                  guess=2e9)
 
 
 # 4. the built run
 def test_built_run_picks_its_highest_passing_run():
     assert RUN.is_file(), f"no {RUN.relative_to(ROOT)} (make divider)"
     run = json.loads(RUN.read_text())
-    assert run["runs"] == dv.RUNS
+    assert run["bracket"] == {"below": dv.BELOW, "above": dv.ABOVE, "steps": dv.STEPS}
     for kind in dv.DIVIDERS:
         runs = run[kind]["runs"]
-        assert len(runs) == dv.RUNS
+        assert len(runs) == dv.RUNS + run[kind]["moves"]
         assert run[kind]["ghz"] == pytest.approx(max(r["ghz"] for r in runs if r["divides"]),
                                                  abs=1e-3)
         assert run[kind]["fails_ghz"] == pytest.approx(

@@ -2,9 +2,11 @@
 # test_latch.py: the latch characteriser's judge, search and Liberty
 # -----------------------------------------------------------------------------
 
+import re
+
 import pytest
 
-from ensteer import latch, liberty
+from ensteer import latch, liberty, verilog
 from ensteer.latch import LatchError
 
 SWING = 0.45
@@ -129,3 +131,24 @@ def test_latch_liberty_refuses_missing_states():
     del data["leakage_nw"]["h0"]
     with pytest.raises(liberty.LibertyError, match="leakage of states"):
         liberty.library_text("typ_1p20V_25C", [data], {"mcml_dlat_1": 154.2}, ["x"])
+
+
+def test_latch_liberty_splits_each_edge_between_q_and_q_n():
+    # rise_energy from D: Q 0.4, Q_N 0.6, from CLK: Q 0.8, Q_N 1.2. An output's rise_power is
+    # half its own rise_energy, its fall_power half the other output's.
+    data = latch_data()
+    rise = {("D", "Q"): 0.4, ("D", "Q_N"): 0.6, ("CLK", "Q"): 0.8, ("CLK", "Q_N"): 1.2}
+    for (src, out), v in rise.items():
+        data["tables"][src][out] = dict(data["tables"][src][out],
+                                        rise_energy=[[v] * 3 for _ in range(3)])
+    text = liberty.library_text("typ_1p20V_25C", [data], {"mcml_dlat_1": 154.2}, ["x"])
+    for out, other in (("Q", "Q_N"), ("Q_N", "Q")):
+        pin = verilog._block(text, rf"\bpin\s*\(\s*{out}\s*\)")
+        got = verilog._groups(pin, r"\binternal_power\s*\(\s*\)")
+        rels = [re.search(r'related_pin : "(\w+)";', g).group(1) for g in got]
+        assert rels == ["D", "D_N", "CLK", "CLK_N"], out
+        for rel, g in zip(rels, got):
+            src = rel.split("_")[0]
+            for kind, o in (("rise_power", out), ("fall_power", other)):
+                tab = verilog._block(g, rf"\b{kind}\s*\(\s*\w+\s*\)")
+                assert verilog.middle(tab) == pytest.approx(rise[(src, o)] / 2), (out, rel, kind)

@@ -116,8 +116,7 @@ def test_good_cell(tmp_path):
 # 7. Real cell: PIN and OBS Metal1 rects of the written LEF cover exactly the GDS's Metal1.
 def test_real_cell_metal1_cover(tmp_path):
     gds = ROOT / "build/gds/mcml_buf_1.gds"
-    if not gds.is_file():
-        pytest.skip("build/gds/mcml_buf_1.gds has not been built (make gds)")
+    assert gds.is_file(), "build/gds/mcml_buf_1.gds has not been built (make gds)"
     out = tmp_path / "mcml_buf_1.lef"
     assert lef.main(["--gds", str(gds), "--verilog", str(ROOT / "cells/mcml_buf_1/mcml_buf_1.v"),
                      "--out", str(out)]) == 0

@@ -140,9 +140,8 @@ def test_timed_model_refuses_two_modules():
         verilog.timed_model(two, [("A", "Y", 1.0, 1.0)], ["a.v"])
 
 
-@pytest.mark.skipif(not BUILT_LIB.is_file(),
-                    reason="no built Liberty build/lib/ensteer_mcml_typ_1p20V_25C.lib (make lib)")
 def test_arcs_of_the_built_liberty_lie_inside_their_tables():
+    assert BUILT_LIB.is_file(), "no built Liberty build/lib/ensteer_mcml_typ_1p20V_25C.lib (make lib)"
     text = BUILT_LIB.read_text()
     cells = re.findall(r"\bcell\s*\(\s*(\w+)\s*\)", text)
     assert cells
@@ -262,12 +261,15 @@ def test_liberty_internal_power_on_each_output_from_each_pin():
     text = lib_text()
     assert len(re.findall(r"\binternal_power\s*\(", text)) == 4
     # rise_energy of Y starts at 0.1 x 5 = 0.5, of Y_N at 0.1 x 11 = 1.1; middles add 0.011.
-    for out, mid in (("Y", 0.511), ("Y_N", 1.111)):
+    # Each edge is split evenly between the output that rises and the one that falls.
+    for out, rise, fall in (("Y", 0.2555, 0.5555), ("Y_N", 0.5555, 0.2555)):
         got = verilog._groups(pin_body(text, out), r"\binternal_power\s*\(\s*\)")
         assert [re.search(r'related_pin : "(\w+)";', g).group(1) for g in got] == ["A", "A_N"]
         for g in got:
             assert "when" not in g
-            assert verilog.middle(verilog._block(g, r"\brise_power\s*\(\s*\w+\s*\)")) == mid
+            for kind, mid in (("rise_power", rise), ("fall_power", fall)):
+                tab = verilog._block(g, rf"\b{kind}\s*\(\s*\w+\s*\)")
+                assert verilog.middle(tab) == pytest.approx(mid), (out, kind)
 
 
 def test_liberty_round_trip_through_arcs():

@@ -105,10 +105,9 @@ def test_empty_panel_range_fails():
 
 
 # 4. the layout through KLayout
-@pytest.mark.skipif(shutil.which("klayout") is None or
-                    not (ROOT / "build/gds/mcml_buf_1.gds").is_file(),
-                    reason="no klayout on PATH or no build/gds/mcml_buf_1.gds (make gds)")
 def test_layout_png_of_the_buffer(tmp_path):
+    assert shutil.which("klayout"), "no klayout on PATH"
+    assert (ROOT / "build/gds/mcml_buf_1.gds").is_file(), "no build/gds/mcml_buf_1.gds (make gds)"
     png = tmp_path / "buf.png"
     size = pictures.layout_png(ROOT / "build/gds/mcml_buf_1.gds", png, tmp_path / "work")
     head = png.read_bytes()[:24]

@@ -16,11 +16,11 @@ module mcml_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
   specify
     if (CLK & ~CLK_N) (D => Q) = (0.1449, 0.1115);
     if (CLK & ~CLK_N) (D_N => Q) = (0.1449, 0.1115);
-    (CLK => Q) = (0.1868, 0.2452);
-    (CLK_N => Q) = (0.1868, 0.2452);
+    (CLK => Q) = (0.1863, 0.2450);
+    (CLK_N => Q) = (0.1863, 0.2450);
     if (CLK & ~CLK_N) (D => Q_N) = (0.1479, 0.1150);
     if (CLK & ~CLK_N) (D_N => Q_N) = (0.1479, 0.1150);
-    (CLK => Q_N) = (0.1895, 0.2484);
-    (CLK_N => Q_N) = (0.1895, 0.2484);
+    (CLK => Q_N) = (0.1891, 0.2482);
+    (CLK_N => Q_N) = (0.1891, 0.2482);
   endspecify
 endmodule

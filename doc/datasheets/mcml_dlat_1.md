@@ -33,7 +33,7 @@ drawn.
 | D | 14.90 | 14.32 | 14.36 |
 | D_N | 14.90 | 14.32 | 14.36 |
 | CLK | 13.85 | 13.30 | 13.31 |
-| CLK_N | 12.44 | 12.16 | 12.14 |
+| CLK_N | 12.44 | 12.16 | 12.15 |
 | VBN | 21.62 | 21.56 | 21.46 |
 | VBP | 20.55 | 21.09 | 18.07 |
 | sg13g2_dlhq_1 D | 2.28 | 2.13 | 2.13 |
@@ -68,13 +68,13 @@ those of two mcml_dlat_1 against the kit's flip-flop `sg13g2_dfrbp_1`.
 | sg13g2_dlhq_1, hold, D fall (ps) | -30.0 | -45.0 | -45.0 | constraint bench |
 | sg13g2_dlhq_1, energy per bit (fJ) | 31.4 | 25.5 | 25.5 | energy bench |
 | sg13g2_dlhq_1, supply current, mean (uA) | 26.2 | 23.6 | 23.6 | energy bench |
-| divide-by-two of two mcml_dlat_1, highest clock (GHz) | 1.567 | 1.311 | 1.422 | divider bench |
-| divide-by-two of `sg13g2_dfrbp_1`, highest clock (GHz) | 2.768 | 1.673 | 1.673 | divider bench |
+| divide-by-two of two mcml_dlat_1, highest clock (GHz) | 1.561 | 1.323 | 1.419 | divider bench |
+| divide-by-two of `sg13g2_dfrbp_1`, highest clock (GHz) | 2.782 | 1.688 | 1.688 | divider bench |
 | area of mcml_dlat_1 (um2) | 154.22 | 154.22 | 154.22 | LEF |
 | area of sg13g2_dlhq_1 (um2) | 30.84 | 30.84 | 30.84 | kit LEF |
 | area of sg13g2_dfrbp_1 (um2) | 52.62 | 52.62 | 52.62 | kit LEF |
 
-The divider rates come from the divider bench's run of 2026-12-20T17:31:56+00:00 (make divider,
+The divider rates come from the divider bench's run of 2026-12-20T22:51:01+00:00 (make divider,
 build/divider/CORNER.json). The latch takes 5.0 times the kit latch's area, and two of them 5.9
 times the kit flip-flop's.
 
@@ -91,8 +91,8 @@ signoff run simulated these tables again.
 |---|---|---|---|---|
 | delay D to Q, Q rise (ps) | 150.2 | 144.9 | 155.9 | Liberty |
 | delay D to Q, Q fall (ps) | 131.3 | 139.6 | 125.9 | Liberty |
-| delay CLK to Q, Q rise (ps) | 189.6 | 188.0 | 199.3 | Liberty |
-| delay CLK to Q, Q fall (ps) | 249.5 | 255.8 | 240.0 | Liberty |
+| delay CLK to Q, Q rise (ps) | 189.0 | 185.5 | 197.3 | Liberty |
+| delay CLK to Q, Q fall (ps) | 249.2 | 254.8 | 239.1 | Liberty |
 | setup, D rise (ps) | 60.0 | 57.5 | 57.5 | Liberty |
 | setup, D fall (ps) | 60.0 | 57.5 | 57.5 | Liberty |
 | hold, D rise (ps) | -2.5 | -5.0 | -7.5 | Liberty |
@@ -137,8 +137,8 @@ own Liberty.
 
 | figure | bench | second calculation | allowed | agrees |
 |---|---|---|---|---|
-| delay CLK to Q, Q rise | 186.5 ps | the Liberty at 30 ps, 8 fF: 189.6 ps | 10 % | yes |
-| delay CLK to Q, Q fall | 239.6 ps | the Liberty at 30 ps, 8 fF: 249.5 ps | 10 % | yes |
+| delay CLK to Q, Q rise | 186.5 ps | the Liberty at 30 ps, 8 fF: 189.0 ps | 10 % | yes |
+| delay CLK to Q, Q fall | 239.6 ps | the Liberty at 30 ps, 8 fF: 249.2 ps | 10 % | yes |
 | delay D to Q, Q fall | 132.0 ps | the Liberty at 30 ps, 8 fF: 131.3 ps | 10 % | yes |
 | delay D to Q, Q rise | 150.2 ps | the Liberty at 30 ps, 8 fF: 150.2 ps | 10 % | yes |
 | setup, D rise | 60.0 ps | the Liberty at 30 ps, 30 ps: 60.0 ps | 5 ps | yes |
@@ -146,7 +146,7 @@ own Liberty.
 | hold, D rise | -2.5 ps | the Liberty at 30 ps, 30 ps: -2.5 ps | 5 ps | yes |
 | hold, D fall | -5.0 ps | the Liberty at 30 ps, 30 ps: -5.0 ps | 5 ps | yes |
 | energy per bit | 118.7 fJ | VDD x tail current / clock rate = 1.20 V x 98.9 uA / 1 GHz = 118.6 fJ | 5 % | yes |
-| divider rate | 1.567 GHz | 1 / (2 (tcq + tsu)) = 1 / (2 (247.7 + 61.6 ps)) = 1.617 GHz | 30 % | yes |
+| divider rate | 1.561 GHz | 1 / (2 (tcq + tsu)) = 1 / (2 (247.5 + 61.6 ps)) = 1.618 GHz | 30 % | yes |
 | kit delay GATE to Q, Q rise | 187.1 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 176.3 ps | 15 % | yes |
 | kit delay GATE to Q, Q fall | 197.2 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 183.3 ps | 15 % | yes |
 | kit delay D to Q, Q fall | 177.0 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 178.8 ps | 15 % | yes |
@@ -154,8 +154,8 @@ own Liberty.
 
 In the divider each half period holds one latch's clock-to-Q delay and the other's setup. The
 clock buffer drives 26.3 fF, one CLK and one CLK_N, and its Liberty slew there is 227.8 ps. The
-master drives 14.9 fF, with tcq 234.5 ps and its partner's setup 61.6 ps (the slew held at the
-grid's edge), and the slave drives 22.9 fF, with tcq 260.8 ps and its partner's setup 61.6 ps
+master drives 14.9 fF, with tcq 234.4 ps and its partner's setup 61.6 ps (the slew held at the
+grid's edge), and the slave drives 22.9 fF, with tcq 260.6 ps and its partner's setup 61.6 ps
 (the slew held at the grid's edge). The formula takes the mean of the two stages. A setup entry
 beyond the grid's slowest slew is read at that slew, as a flat edge.
 
