@@ -341,3 +341,41 @@ def test_cmos_input_gives_one_arc_and_a_bare_condition():
     text = lib_text(char_data("mcml_c2m_1"))
     assert [(g[0], g[1]) for g in groups(text, "Y_N", "timing")] == [("A", "negative_unate")]
     assert pin_body(text, "A") and "pin (A_N)" not in text
+
+
+# 8. every cell and corner over one pool
+def test_run_all_sends_the_latch_to_its_own_characteriser(monkeypatch, tmp_path):
+    from ensteer import latch
+    seen = []
+
+    def gate(name, corner, out, jobs, netlist, pool):
+        seen.append(("gate", name, corner, pool is not None))
+        return f"{name}/{corner}"
+
+    def held(corner, out, jobs, netlist, pool):
+        seen.append(("latch", latch.CELL, corner, pool is not None))
+        return f"{latch.CELL}/{corner}"
+
+    monkeypatch.setattr(ch, "characterise", gate)
+    monkeypatch.setattr(latch, "characterise", held)
+    got = ch.run_all(["mcml_buf_1", latch.CELL], ["typ_1p20V_25C", "slow_1p08V_125C"],
+                     tmp_path, 2)
+    assert got == ["mcml_buf_1/typ_1p20V_25C", "mcml_buf_1/slow_1p08V_125C",
+                   "mcml_dlat_1/typ_1p20V_25C", "mcml_dlat_1/slow_1p08V_125C"]
+    assert sorted(seen) == sorted([("gate", "mcml_buf_1", c, True) for c in
+                                   ("typ_1p20V_25C", "slow_1p08V_125C")] +
+                                  [("latch", latch.CELL, c, True) for c in
+                                   ("typ_1p20V_25C", "slow_1p08V_125C")])
+
+
+def test_run_all_fails_when_one_cell_fails(monkeypatch, tmp_path):
+    def gate(name, corner, out, jobs, netlist, pool):
+        if name == "mcml_and2_1":
+            raise ch.CharError("mcml_and2_1 typ_1p20V_25C: Y does not follow its function")
+        return name
+
+    monkeypatch.setattr(ch, "characterise", gate)
+    with pytest.raises(ch.CharError, match="does not follow its function"):
+        ch.run_all(["mcml_buf_1", "mcml_and2_1"], ["typ_1p20V_25C"], tmp_path, 2)
+    assert ch.main(["--cell", "mcml_and2_1", "--corner", "typ_1p20V_25C", "--out",
+                    str(tmp_path)]) == 1
