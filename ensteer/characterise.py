@@ -10,12 +10,12 @@ import contextlib
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ensteer import cells, measure, ngspice
+from ensteer.bench import BenchError, levels
 
 ROOT = Path(__file__).resolve().parents[1]
 SLEWS_NS = [0.01, 0.03, 0.07, 0.15, 0.3]
@@ -36,18 +36,6 @@ STATE_FILE = "static.ic"
 
 class CharError(Exception):
     """A run failed or a figure could not be measured."""
-
-
-def levels(vdd, path=ROOT / "benches/levels.spice"):
-    """(0 level, 1 level) of the weakest levels, numeric at this vdd."""
-    got = {}
-    for ln in Path(path).read_text().splitlines():
-        m = re.match(r"\s*\.param\s+(hi0|lo1)\s*=\s*\{\s*vdd\s*-\s*([0-9.]+)\s*\}\s*$", ln)
-        if m:
-            got[m.group(1)] = vdd - float(m.group(2))
-    if set(got) != {"hi0", "lo1"}:
-        raise CharError(f"{path}: cannot read hi0 and lo1 as 'vdd - x'")
-    return got["hi0"], got["lo1"]
 
 
 def pin_range(desc, pin, vdd):
@@ -388,8 +376,8 @@ def main(argv=None):
     try:
         for path in run_all(a.cell, a.corner, a.out, a.jobs, a.netlist):
             print(f"wrote {path}")
-    except (CharError, latch.LatchError, KeyError, cells.CellError, measure.MeasureError,
-            ngspice.SpiceError) as e:
+    except (CharError, BenchError, latch.LatchError, KeyError, cells.CellError,
+            measure.MeasureError, ngspice.SpiceError) as e:
         print(f"characterise: {e}", file=sys.stderr)
         return 1
     return 0

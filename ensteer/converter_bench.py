@@ -7,9 +7,8 @@ from pathlib import Path
 
 from ensteer import characterise as ch
 from ensteer import measure, ngspice
-from ensteer import datasheet as ds
-from ensteer.datasheet import OPTIONS, prbs7
-from ensteer.latch_bench import BenchError, edge_delay, edges, netlist_ports
+from ensteer import bench
+from ensteer.bench import OPTIONS, BenchError, edge_delay, edges, level_at, netlist_ports, prbs7
 
 ROOT     = Path(__file__).resolve().parents[1]
 SLEW_NS  = 0.03
@@ -56,7 +55,7 @@ class Element:
         self.input, self.input_n = e["input"]
         self.outputs = e["outputs"]
         self.held = e["held"]
-        self.lo, self.hi = (0.0, self.vdd) if e["rail_in"] else ch.levels(self.vdd)
+        self.lo, self.hi = (0.0, self.vdd) if e["rail_in"] else bench.levels(self.vdd)
         self.rail_out = e["rail_out"]
         want = {self.input, *self.outputs, *self.held} | ({self.input_n} - {None})
         self.netlist, self.ports = netlist_ports(name, folder, want)
@@ -103,11 +102,7 @@ class Element:
 
 
 def simulate(element, title, shape, load_pf, analysis, work, name, names):
-    ngspice.run(element.deck(title, shape, load_pf, analysis), work, f"{name}.sp")
-    try:
-        return measure.read_wrdata(Path(work) / f"{name}.txt", names)
-    except measure.MeasureError as e:
-        raise BenchError(str(e)) from None
+    return bench.simulate(element.deck(title, shape, load_pf, analysis), work, name, names)
 
 
 # The delay bench
@@ -148,7 +143,7 @@ def energy(element, work, rate=BIT_RATE, load_pf=LOAD_PF, slew_ns=SLEW_NS):
     w = simulate(element, f"energy {element.name}", shape, load_pf, an, work, "energy",
                  ["ivdd"] + element.columns())
     diff = element.difference(w)
-    shown = [1 if _at(w["t"], diff, (k + 0.95) * period) > 0 else 0 for k in range(len(bits))]
+    shown = [1 if level_at(w["t"], diff, (k + 0.95) * period) > 0 else 0 for k in range(len(bits))]
     wrong = [k for k in range(LEAD_BITS, len(bits)) if shown[k] != bits[k]]
     if wrong:
         raise BenchError(f"{element.name} shows the wrong value in {len(wrong)} of 127 bits at "
@@ -156,13 +151,6 @@ def energy(element, work, rate=BIT_RATE, load_pf=LOAD_PF, slew_ns=SLEW_NS):
     t0, t1 = LEAD_BITS * period, stop
     e = measure.integrate(w["t"], [-element.vdd * i for i in w["ivdd"]], t0, t1)
     return e / 127, e / (t1 - t0) / element.vdd
-
-
-def _at(t, y, x):
-    for k in range(1, len(t)):
-        if t[k] >= x:
-            return y[k - 1] + (y[k] - y[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-    raise BenchError(f"the run ends before {x:.4g} s")
 
 
 # The rate search
@@ -189,7 +177,7 @@ def toggles(element, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=TOGGLE_P
         return False
     for k in range(1, 2 * periods):
         want = k % 2
-        if (_at(w["t"], diff, (k + 1) * period / 2 - period / 50) > 0) != bool(want):
+        if (level_at(w["t"], diff, (k + 1) * period / 2 - period / 50) > 0) != bool(want):
             return False
     return True
 
@@ -197,7 +185,8 @@ def toggles(element, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=TOGGLE_P
 def highest_rate(element, work, bounds=RATE_BOUNDS_HZ, steps=RATE_STEPS):
     """(highest toggling frequency, lowest failing one) in Hz, by the datasheets' bisection on
     a log scale with this bench's judge; the lower bound must pass and the upper fail."""
-    return ds.toggle_rate(element, work, steps, bounds, toggles)
+    return bench.rate_search(element.name, lambda folder, f: toggles(element, folder, f), work,
+                             steps, bounds)
 
 
 # The static bench

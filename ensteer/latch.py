@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ensteer import characterise as ch
-from ensteer import measure, ngspice
+from ensteer import bench, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "mcml_dlat_1"
@@ -89,7 +89,7 @@ def static_deck(ports, corner, netlist):
     """One copy a state on its own supply, the held states from .ic, read at the end of a
     short run."""
     vdd = corner["vdd"]
-    lo, hi = ch.levels(vdd)
+    lo, hi = bench.levels(vdd)
     d = f"* static {CELL}\n" + ch._header(corner, netlist)
     d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
     for tag, dv, cv, q in _states():
@@ -123,7 +123,7 @@ def clock_deck(ports, corner, netlist, tag, states):
     at 0 with D at 1 (d1), one holding Q at 1 with D at 0 (d0), each from its settled state
     in `states` (d1, d0). Returns the deck and [(slew index, load, D level, file, times)]."""
     vdd = corner["vdd"]
-    lo, hi = ch.levels(vdd)
+    lo, hi = bench.levels(vdd)
     d = f"* clock {CELL}\n" + ch._header(corner, netlist)
     d += "evddb vddb 0 vdd_r 0 1\nvdd_r vdd_r 0 {vdd}\nxbias vddb 0 vbn vbp mcml_refbias\n"
     for data in (1, 0):
@@ -174,7 +174,7 @@ def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None, nodes
     offset from the closing edge: before it by the setup, after it by the hold. With the
     static run's `nodes`, each copy starts from its settled transparent state."""
     vdd = corner["vdd"]
-    lo, hi = ch.levels(vdd)
+    lo, hi = bench.levels(vdd)
     d = f"* {kind} {CELL}\n" + ch._header(corner, netlist)
     d += "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
     start = {}
@@ -245,7 +245,7 @@ def constraints(ports, corner, netlist, work, jobs=1, nodes=None, pool=None):
     """({kind: {D edge: 3 x 3 rows, D slew by CLK slew, in ns}}, bisection steps). Each entry
     is the passing end of its search's last interval. A step's searches are shared out over
     DECKS decks that run side by side, and the setup and hold searches run at once."""
-    lo, hi = ch.levels(corner["vdd"])
+    lo, hi = bench.levels(corner["vdd"])
 
     def one_kind(kind, bracket, ex):
         kinds = searches(kind)
@@ -301,7 +301,7 @@ def characterise(corner_name, outdir, jobs=1, netlist=None, pool=None):
     work = Path(outdir) / corner_name / CELL
     work.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    in_lo, in_hi = ch.levels(vdd)
+    in_lo, in_hi = bench.levels(vdd)
 
     # Static run: levels and power of every state
     with ch._pool(pool, jobs) as ex:
@@ -432,7 +432,7 @@ def main(argv=None):
     try:
         for path in ch.run_all([CELL], a.corner, a.out, a.jobs, a.netlist):
             print(f"wrote {path}", flush=True)
-    except (LatchError, ch.CharError, measure.MeasureError, ngspice.SpiceError, KeyError) as e:
+    except (LatchError, bench.BenchError, ch.CharError, measure.MeasureError, ngspice.SpiceError, KeyError) as e:
         print(f"latch: {e}", file=sys.stderr)
         return 1
     return 0

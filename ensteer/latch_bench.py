@@ -3,12 +3,12 @@
 # -----------------------------------------------------------------------------
 """Delay, setup, hold and energy per bit of a D-latch, one bench for either kind."""
 
-import math
 from pathlib import Path
 
 from ensteer import characterise as ch
 from ensteer import latch, measure, ngspice
-from ensteer.datasheet import OPTIONS, prbs7
+from ensteer.bench import (OPTIONS, BenchError, edge_delay, edges, level_at, levels,
+                           netlist_ports, prbs7, simulate)
 
 ROOT      = Path(__file__).resolve().parents[1]
 MCML      = latch.CELL
@@ -24,11 +24,6 @@ OPEN_NS       = 2.0
 D_BACK_NS     = 4.0
 D_AGAIN_NS    = 6.0
 DELAY_STOP_NS = 8.0
-# An output that follows an edge moves by at least this, under half the least MCML swing that
-# the specification allows (0.347 V)
-MIN_MOVE_V = 0.15
-# Before an event the output is read this long ahead of it, as its level before the edge
-LEVEL_AHEAD_NS = 0.05
 
 # Energy bench: one bit a clock period, D moving at three quarters of the period
 CLOCK_HZ   = 1e9
@@ -47,25 +42,6 @@ BRACKETS_PS = {MCML: (latch.SETUP_BRACKET_PS, latch.HOLD_BRACKET_PS),
                KIT:  ((-80.0, 240.0), (-240.0, 80.0))}
 
 
-class BenchError(Exception):
-    """A netlist, a run or a figure cannot be used."""
-
-
-def netlist_ports(name, folder, want):
-    """(netlist path, ports) of a cell's extracted netlist, which must carry the pins `want`."""
-    netlist = Path(folder) / f"{name}.spice"
-    if not netlist.is_file():
-        raise BenchError(f"no extracted netlist {netlist} (make extract)")
-    try:
-        ports = ch.subckt_ports(netlist, name)
-    except ch.CharError as e:
-        raise BenchError(str(e)) from None
-    missing = sorted(set(want) - set(ports))
-    if missing:
-        raise BenchError(f"{netlist}: {name} has no pin {', '.join(missing)}")
-    return netlist, ports
-
-
 class Latch:
     """How the benches drive and read one latch: the MCML cell's pairs with the fixture, or
     the kit's single-ended D and GATE at the rails. Q is read as q - q_n, the kit's q_n being
@@ -77,7 +53,7 @@ class Latch:
         self.vdd = corner["vdd"]
         self.mcml = name == MCML
         if self.mcml:
-            self.lo, self.hi = ch.levels(self.vdd)
+            self.lo, self.hi = levels(self.vdd)
             self.pins = {"D": ("D", "D_N"), "CLK": ("CLK", "CLK_N")}
             self.outs = ("Q", "Q_N")
         else:
@@ -136,28 +112,6 @@ class Latch:
         return self.hi - self.lo
 
 
-def simulate(deck, work, name, names):
-    """Run one deck in `work` and read the file it writes, `name`.txt, as columns `names`."""
-    ngspice.run(deck, work, f"{name}.sp")
-    try:
-        return measure.read_wrdata(Path(work) / f"{name}.txt", names)
-    except measure.MeasureError as e:
-        raise BenchError(str(e)) from None
-
-
-def edges(start, moves, ramp_s):
-    """PWL points of a pin at `start` (0 or 1) that moves to each new level at each time in
-    `moves` [(time of the ramp's middle in s, level)], each ramp ramp_s long."""
-    pts = [(0.0, start)]
-    level = start
-    for t, new in moves:
-        if new == level:
-            raise BenchError(f"a move at {t:.4g} s to {new} does not change the level")
-        pts += [(t - ramp_s / 2, level), (t + ramp_s / 2, new)]
-        level = new
-    return pts
-
-
 # The delay bench
 
 def delay_deck(cell, slew_ns=SLEW_NS, load_pf=LOAD_PF):
@@ -178,32 +132,6 @@ def delay_deck(cell, slew_ns=SLEW_NS, load_pf=LOAD_PF):
     d += f"tran 1p {DELAY_STOP_NS * n:.6g} 0 5p\nwrdata delay.txt {' '.join(vec)}\n.endc\n.end\n"
     names = ["clk"] + [x for tag in ("r", "f") for x in [f"d_{tag}"] + cell.columns(tag)]
     return d, names
-
-
-def _level(t, y, at):
-    for k in range(1, len(t)):
-        if t[k] >= at:
-            return y[k - 1] + (y[k] - y[k - 1]) * (at - t[k - 1]) / (t[k] - t[k - 1])
-    raise BenchError(f"the run ends before {at:.4g} s")
-
-
-def edge_delay(t, vin, vout, in_levels, at_s, next_s, in_pct, out_pct):
-    """(delay in s, output rises) of the input edge whose ramp is centred at at_s; the
-    output's levels are read just before this edge and just before the next event."""
-    n = 1e-9
-    before = _level(t, vout, at_s - LEVEL_AHEAD_NS * n)
-    after = _level(t, vout, next_s - LEVEL_AHEAD_NS * n)
-    a_before = _level(t, vin, at_s - LEVEL_AHEAD_NS * n)
-    a_after = _level(t, vin, next_s - LEVEL_AHEAD_NS * n)
-    if abs(after - before) < MIN_MOVE_V:
-        raise BenchError(f"the output does not follow the edge at {at_s:.4g} s "
-                         f"({before:.3f} V before, {after:.3f} V after)")
-    in_up, out_up = a_after > a_before, after > before
-    start = at_s - LEVEL_AHEAD_NS * n
-    t_in = measure.crossing(t, vin, measure.share(*in_levels, in_pct), in_up, start)
-    t_out = measure.crossing(t, vout, measure.share(*sorted((before, after)), out_pct), out_up,
-                             start)
-    return t_out - t_in, out_up
 
 
 def delays(cell, work, thresholds, slew_ns=SLEW_NS, load_pf=LOAD_PF):
@@ -316,4 +244,4 @@ def energy(cell, work, rate=CLOCK_HZ):
 
 def held_bits(t, diff, period, count):
     """The bit that q - q_n shows at READ_SHARE of each period."""
-    return [1 if _level(t, diff, (k + READ_SHARE) * period) > 0 else 0 for k in range(count)]
+    return [1 if level_at(t, diff, (k + READ_SHARE) * period) > 0 else 0 for k in range(count)]

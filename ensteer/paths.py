@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ensteer import cells, characterise, measure, ngspice
+from ensteer import bench, cells, characterise, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN_DIR = ROOT / "benches/paths"
@@ -233,7 +233,7 @@ def spice_edges(waves, chains, vdd, thresholds):
     in_p's being the weakest levels that the ramp runs between."""
     t = waves["t"]
     th = thresholds
-    in_lo, in_hi = characterise.levels(vdd)
+    in_lo, in_hi = bench.levels(vdd)
     out = {}
     for copy, chain, _ in copies(chains):
         out[copy] = {}
@@ -485,7 +485,8 @@ def main(argv=None):
                 print(f"== paths {c}\n{text}")
         else:
             ap.error("give --corner, --post or --write-deck")
-    except (PathError, ngspice.SpiceError, measure.MeasureError, characterise.CharError) as e:
+    except (PathError, ngspice.SpiceError, measure.MeasureError, characterise.CharError,
+            bench.BenchError) as e:
         print(f"paths: {e}", file=sys.stderr)
         return 1
     return 0
