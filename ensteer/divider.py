@@ -14,7 +14,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ensteer import characterise, measure, ngspice
+from ensteer import bench, characterise, measure, ngspice
+from ensteer.sheets import SheetError
+from ensteer.sheets import liberty as lib
 
 ROOT          = Path(__file__).resolve().parents[1]
 BENCHES       = ROOT / "benches/divider"
@@ -159,43 +161,40 @@ def bisect(passes, guess, below=BELOW, above=ABOVE, steps=STEPS, limits=LIMITS_H
 
 # Each divider's own figure
 
-def mcml_estimate(corner_name, lib=None):
+def mcml_estimate(corner_name, liberty=None):
     """The MCML divider's rate from the latch's Liberty, f = 1 / (2 (tcq + tsu)), in Hz."""
-    from ensteer import latch_sheet
-    path = Path(lib or ROOT / f"build/lib/ensteer_mcml_{corner_name}.lib")
+    path = Path(liberty or ROOT / f"build/lib/ensteer_mcml_{corner_name}.lib")
     try:
         text = path.read_text()
     except OSError as e:
         raise DividerError(f"cannot read {path}: {e} (make lib)") from None
     try:
-        return latch_sheet.divider_hand(text, str(path))["ghz"] * 1e9
-    except latch_sheet.SheetError as e:
+        return lib.divider_hand(text, str(path))["ghz"] * 1e9
+    except SheetError as e:
         raise DividerError(str(e)) from None
 
 
 def kit_estimate(corner_name):
     """The kit divider's rate from the kit's Liberty, f = 1 / (tcq + tsu), in Hz: the clock
     buffer's slew on the flip-flop's CLK, Q_N into D and the bench's load."""
-    from ensteer import datasheet as ds, latch_sheet
     corners = ngspice.corners()
     try:
-        path = ds.kit_liberty(corner_name, corners[corner_name], corners)
+        path = lib.kit_liberty(corner_name, corners[corner_name], corners)
         text = path.read_text()
-        c_d = ds.pin_capacitance(text, KIT_FLOP, "D", str(path))
-        c_clk = ds.pin_capacitance(text, KIT_FLOP, "CLK", str(path))
+        c_d = lib.pin_capacitance(text, KIT_FLOP, "D", str(path))
+        c_clk = lib.pin_capacitance(text, KIT_FLOP, "CLK", str(path))
 
         def mean_of(cell, pin, rel, kind, x1, x2):
-            return ds.mean([ds.interp(*ds.lib_table(text, cell, pin, rel, kind.format(e), None,
-                                                    str(path)), x1, x2)
-                            for e in ("rise", "fall")])
+            return lib.mean([lib.lib_value(text, cell, pin, rel, kind.format(e), x1, x2,
+                                           str(path)) for e in ("rise", "fall")])
 
         clock = mean_of(KIT_BUFFER, "X", "A", "{}_transition", CLOCK_SLEW_NS, c_clk)
         tcq = mean_of(KIT_FLOP, "Q_N", "CLK", "cell_{}", clock, c_d + LOAD_PF)
         q_slew = mean_of(KIT_FLOP, "Q_N", "CLK", "{}_transition", clock, c_d + LOAD_PF)
-        tsu = max(latch_sheet.constraint(text, KIT_FLOP, "D", "CLK", "setup", t,
-                                         (q_slew, clock), str(path))
+        tsu = max(lib.constraint(text, KIT_FLOP, "D", "CLK", "setup", t, (q_slew, clock),
+                                 str(path))
                   for t in ("rise_constraint", "fall_constraint"))
-    except (ds.SheetError, OSError, KeyError) as e:
+    except (SheetError, OSError, KeyError) as e:
         raise DividerError(f"kit estimate at {corner_name}: {e}") from None
     return 1.0 / ((tcq + tsu) * 1e-9)
 
@@ -238,7 +237,7 @@ def deck(kind, corner, period, folder=EXTRACTED):
 def levels(kind, vdd):
     """(highest 0, lowest 1) that each output must reach."""
     if kind == "mcml":
-        return characterise.levels(vdd)
+        return bench.levels(vdd)
     return RAIL_SHARE * vdd, (1 - RAIL_SHARE) * vdd
 
 
