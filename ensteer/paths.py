@@ -202,13 +202,6 @@ def waves_names(chains):
     return names
 
 
-def _value_at(t, v, x):
-    for k in range(1, len(t)):
-        if t[k] >= x:
-            return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-    raise PathError(f"the run ends before {x:.3g} s")
-
-
 def thresholds(lib):
     """The Liberty's delay and slew thresholds in % of a pin's own swing."""
     try:
@@ -245,8 +238,8 @@ def spice_edges(waves, chains, vdd, thresholds):
             nets = {}
             for n in signal_nets(chain):
                 v = waves[node(copy, n)]
-                before = _value_at(t, v, EDGE_S[0] - 0.05e-9)
-                after = _value_at(t, v, EDGE_S[1] - 0.05e-9)
+                before = bench.level_at(t, v, EDGE_S[0] - 0.05e-9)
+                after = bench.level_at(t, v, EDGE_S[1] - 0.05e-9)
                 lo, hi = min(before, after), max(before, after)
                 if hi - lo < 0.1:
                     raise PathError(f"{copy}: net {n} does not switch ({before:.3f} V, "
