@@ -138,15 +138,49 @@ def edge_delay(t, vin, vout, in_levels, at_s, next_s, in_pct, out_pct):
 
 # Rate search
 
-def rate_search(name, toggles, work, steps, bounds):
-    """(highest passing, lowest failing frequency) by geometric bisection, `steps` runs after
-    the two bounds; toggles(folder, f) judges one run. The lower bound must pass and the
-    upper fail, else it is an error."""
+# A search with an estimate starts from one eighth of the log range, three halvings deep
+START_DEPTH = 3
+
+
+def rate_search(name, toggles, work, steps, bounds, estimate=None):
+    """(highest passing, lowest failing frequency) by geometric bisection of `bounds` in
+    `steps` halvings; toggles(folder, f) judges one run. Without an estimate the two bounds
+    run first, and the lower must pass and the upper fail. With one, the search starts from
+    the interval of the same halvings, START_DEPTH deep, that holds the estimate, runs its two
+    ends and moves by its width until they pass and fail, then halves the rest: the same
+    grid, and the same answer wherever a run passes below the limit and fails above it."""
     lo, hi = bounds
-    if not toggles(Path(work) / "lo", lo):
-        raise BenchError(f"{name} does not toggle even at {lo:.3g} Hz")
-    if toggles(Path(work) / "hi", hi):
-        raise BenchError(f"{name} still toggles at {hi:.3g} Hz: raise the bound")
+    if estimate is None:
+        return bisect_rate(name, toggles, work, steps, lo, hi, 0)
+    span = math.log(hi / lo)
+    width = 2 ** -START_DEPTH
+    k = min(max(int(math.log(estimate / lo) / span / width), 0), 2 ** START_DEPTH - 1)
+    runs = [0]
+
+    def judge(u):
+        runs[0] += 1
+        return toggles(Path(work) / f"r{runs[0]}", lo * math.exp(span * u))
+
+    a, b = k * width, (k + 1) * width
+    ok_a, ok_b = judge(a), judge(b)
+    while not ok_a or ok_b:
+        a, b = (b, b + width) if ok_b else (a - width, a)
+        if a < 0:
+            raise BenchError(f"{name} does not toggle even at {lo:.3g} Hz")
+        if b > 1:
+            raise BenchError(f"{name} still toggles at {hi:.3g} Hz: raise the bound")
+        ok_a, ok_b = (True, judge(b)) if ok_b else (judge(a), False)
+    return bisect_rate(name, toggles, work, steps - START_DEPTH, lo * math.exp(span * a),
+                       lo * math.exp(span * b), runs[0])
+
+
+def bisect_rate(name, toggles, work, steps, lo, hi, done):
+    """Geometric bisection between lo and hi; with `done` 0 the two bounds run first."""
+    if not done:
+        if not toggles(Path(work) / "lo", lo):
+            raise BenchError(f"{name} does not toggle even at {lo:.3g} Hz")
+        if toggles(Path(work) / "hi", hi):
+            raise BenchError(f"{name} still toggles at {hi:.3g} Hz: raise the bound")
     for k in range(steps):
         mid = math.sqrt(lo * hi)
         if toggles(Path(work) / f"b{k}", mid):

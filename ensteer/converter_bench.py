@@ -8,7 +8,8 @@ from pathlib import Path
 from ensteer import characterise as ch
 from ensteer import measure, ngspice
 from ensteer import bench
-from ensteer.bench import OPTIONS, BenchError, edge_delay, edges, level_at, netlist_ports, prbs7
+from ensteer.bench import (OPTIONS, BenchError, edge_delay, edges, level_at, netlist_ports,
+                           prbs7)
 
 ROOT     = Path(__file__).resolve().parents[1]
 SLEW_NS  = 0.03
@@ -182,11 +183,13 @@ def toggles(element, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=TOGGLE_P
     return True
 
 
-def highest_rate(element, work, bounds=RATE_BOUNDS_HZ, steps=RATE_STEPS):
+def highest_rate(element, work, bounds=RATE_BOUNDS_HZ, steps=RATE_STEPS,
+                 estimate=None):
     """(highest toggling frequency, lowest failing one) in Hz, by the datasheets' bisection on
-    a log scale with this bench's judge; the lower bound must pass and the upper fail."""
+    a log scale with this bench's judge, from the bounds or from the interval about an
+    estimate (bench.rate_search)."""
     return bench.rate_search(element.name, lambda folder, f: toggles(element, folder, f), work,
-                             steps, bounds)
+                             steps, bounds, estimate)
 
 
 # The static bench

@@ -205,12 +205,14 @@ def toggles_ok(cell, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=8):
     return True
 
 
-def toggle_rate(cell, work, steps=TOGGLE_STEPS, bounds=TOGGLE_BOUNDS, toggles=None):
-    """Highest passing frequency by geometric bisection, `steps` runs at most after the two
-    bounds; the lower bound must pass and the upper fail, else it is an error. `toggles`
-    (cell, folder, f) judges one run, toggles_ok unless given."""
+def toggle_rate(cell, work, steps=TOGGLE_STEPS, bounds=TOGGLE_BOUNDS, toggles=None,
+                estimate=None):
+    """Highest passing frequency by geometric bisection of `bounds` in `steps` halvings,
+    from the bounds or, given an estimate in Hz, from the interval about it (bench.rate_search).
+    `toggles` (cell, folder, f) judges one run, toggles_ok unless given."""
     judge = toggles or toggles_ok
-    return rate_search(cell.name, lambda folder, f: judge(cell, folder, f), work, steps, bounds)
+    return rate_search(cell.name, lambda folder, f: judge(cell, folder, f), work, steps, bounds,
+                       estimate)
 
 
 def dc_levels(cell, work):
@@ -307,7 +309,10 @@ def slow_ramp(name, desc, corner, state_levels, work, slew_ns=SLOW_RAMP_NS):
     netlist = ROOT / f"build/extracted/{name}.spice"
     ports = subckt_ports(netlist, name)
     pair = desc["pairs"][0]
-    deck, files, _ = ch.timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, "slow")
+    # Only the smallest load is read: the deck's runs follow one another, so its first two
+    # are the same whatever loads come after them.
+    deck, files, _ = ch.timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, "slow",
+                                    [min(ch.LOADS_PF)])
     ngspice.run(deck, work, "timing.sp", runs=len(files))
     outs = list(desc["outputs"])
     o, o_n = outs[0], outs[1]
@@ -317,8 +322,6 @@ def slow_ramp(name, desc, corner, state_levels, work, slew_ns=SLOW_RAMP_NS):
     names = ["in", "in_n"] + [x.lower() for x in outs] + ["iin", "iin_n", "ivdd"]
     single, diff = {}, {}
     for c, edge, f in files:
-        if c != min(ch.LOADS_PF):
-            continue
         w = measure.read_wrdata(Path(work) / f, names)
         t = w["t"]
         up = edge == "rise"

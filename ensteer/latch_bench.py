@@ -176,9 +176,38 @@ def constraint_deck(cell, kind, offsets_ps, slew_ns=CONSTRAINT_SLEW_NS,
     return d, names
 
 
-def constraints(cell, work):
+def walk(run, start, step, bracket):
+    """[(failing, passing offset)] of searches that start from the intervals (p - step, p)
+    about the figures `start` and move by `step` until each interval's lower end fails and
+    its upper end passes, inside `bracket`; run(offsets) gives a pass flag per search."""
+    n = len(start)
+    lo, hi = [p - step for p in start], list(start)
+    ok_lo, ok_hi = run(lo), run(hi)
+    while True:
+        up = [k for k in range(n) if not ok_hi[k]]
+        down = [k for k in range(n) if ok_lo[k] and ok_hi[k]]
+        if not up and not down:
+            return list(zip(lo, hi))
+        for k in up:
+            lo[k], hi[k] = hi[k], hi[k] + step
+        for k in down:
+            lo[k], hi[k] = lo[k] - step, lo[k]
+        outside = [k for k in up + down if lo[k] < bracket[0] or hi[k] > bracket[1]]
+        if outside:
+            raise BenchError(f"search {outside[0]} leaves the bracket {bracket} ps")
+        offsets = [lo[k] if k in down else hi[k] for k in range(n)]
+        ok = run(offsets)
+        for k in up:
+            ok_lo[k], ok_hi[k] = False, ok[k]
+        for k in down:
+            ok_lo[k], ok_hi[k] = ok[k], True
+
+
+def constraints(cell, work, start=None):
     """{("setup" or "hold", "rise" or "fall"): constraint in s, the passing end of its last
-    bisection interval}, by latch.judge and latch.bisect; and the ngspice run count."""
+    interval}, by latch.judge and latch.bisect; and the ngspice run count. With `start`, the
+    figures {(kind, edge): s} of an earlier search on the same grid, each search walks from
+    the last interval about its figure instead of bisecting the whole bracket."""
     got, count = {}, [0]
     if cell.name not in BRACKETS_PS:
         raise BenchError(f"no constraint brackets for {cell.name}")
@@ -194,9 +223,15 @@ def constraints(cell, work):
                 qn = w.get(f"q_n_{edge}") or [cell.vdd - x for x in q]
                 ok.append(latch.judge(w["t"], q, qn, kind, edge, cell.swing))
             return ok
+        step = (bracket[1] - bracket[0]) / 2 ** latch.BISECT_STEPS
         try:
-            found = latch.bisect(run, bracket, 2)
-        except latch.LatchError as e:
+            if start is None:
+                found = latch.bisect(run, bracket, 2)
+            else:
+                grid = [bracket[0] + round((start[(kind, e)] * 1e12 - bracket[0]) / step) * step
+                        for e in ("rise", "fall")]
+                found = walk(run, grid, step, bracket)
+        except (latch.LatchError, BenchError) as e:
             raise BenchError(f"{cell.name} {kind}: {e}") from None
         for edge, (_, passing) in zip(("rise", "fall"), found):
             got[(kind, edge)] = passing * 1e-12
