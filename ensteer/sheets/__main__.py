@@ -44,11 +44,11 @@ def make(names, out_dir, work, jobs):
     ctx = gather.signoff_inputs(work)
     pool = Pool(jobs)
     try:
-        got = {n: KINDS[CELLS[n]].submit(pool, n, ctx) for n in names}
         layouts = {n: pool.run(("layout", n), pictures.layout_png,
                                gather.runs.ROOT / f"build/gds/{n}.gds",
                                out_dir / f"{n}_layout.png", ctx.work / n / "layout")
                    for n in names}
+        got = {n: KINDS[CELLS[n]].submit(pool, n, ctx) for n in names}
         first = next((n for n in names if CELLS[n] == "converter"), None)
         bad = 0
         for n in names:

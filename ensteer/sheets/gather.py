@@ -59,6 +59,19 @@ def lib_of(cname):
     return lib.read_liberty(path), str(path.relative_to(runs.ROOT))
 
 
+def kit_corner(cname, ctx):
+    """The first corner of the same process, voltage and temperature. The kit cells carry no
+    resistor, so their benches at the resistor corners are the runs of this one."""
+    corner = ctx.corners[cname]
+    return next(n for n, c in ctx.corners.items()
+                if all(c[k] == corner[k] for k in ("process", "vdd", "temp")))
+
+
+def kit_runs(ctx):
+    """[(corner, the corner whose kit benches it takes)] where the two differ."""
+    return [(cn, kit_corner(cn, ctx)) for cn in ctx.corners if kit_corner(cn, ctx) != cn]
+
+
 def kit_lib_of(cname, ctx):
     path = lib.kit_liberty(cname, ctx.corners[cname], ctx.corners)
     return lib.read_liberty(path), path.name
@@ -90,7 +103,7 @@ def prepare(name, ctx, own, required, stop_on_arcs):
 def common(name, ctx, own):
     """The parts of a sheet every kind has."""
     root = runs.ROOT
-    return dict(name=name, run=ctx.run, corners=list(ctx.corners),
+    return dict(name=name, run=ctx.run, corners=list(ctx.corners), kit_runs=kit_runs(ctx),
                 area=views.lef_area(root / f"build/lef/{name}.lef"),
                 spec_table=runs.spec_table_of(ctx.report, ctx.spec, own, ctx.corners),
                 gds=root / f"build/gds/{name}.gds", runs=f"{ctx.work}/{name}",
@@ -108,9 +121,28 @@ def gate_cell(name, cname, corner):
     return c
 
 
-def kit_toggle(cell, work):
+def rate_estimate(text, cell, out, pin, src):
+    """The one-pole rate of an arc's mean Liberty slew at the benches' point, in Hz, where a
+    rate search starts."""
+    slew = lib.mean([lib.lib_value(text, cell, out, pin, f"{e}_transition", lib.SLEW_NS,
+                                   lib.LOAD_PF, src) for e in ("rise", "fall")])
+    return one_pole(slew)[1]
+
+
+def gate_toggle(pool, name, cname, corner, ctx):
+    """The gate's toggle bench at one corner, which the buffer's sheet and the converters'
+    rate check share."""
+    c = gate_cell(name, cname, corner)
+    text, src = lib_of(cname)
+    estimate = rate_estimate(text, name, c.out, c.inp, src)
+    return pool.run(("toggle", name, cname), gb.toggle_rate, c,
+                    ctx.work / name / cname / "toggle", gb.TOGGLE_STEPS, gb.TOGGLE_BOUNDS, None,
+                    estimate)
+
+
+def kit_toggle(cell, work, estimate):
     cell.dc_levels = gb.dc_levels(cell, Path(work) / "kit_dc")
-    return gb.toggle_rate(cell, Path(work) / "kit_toggle")
+    return gb.toggle_rate(cell, Path(work) / "kit_toggle", estimate=estimate)
 
 
 def gate_submit(pool, name, ctx):
@@ -123,7 +155,7 @@ def gate_submit(pool, name, ctx):
         c = gate_cell(name, cn, co)
         char = runs.char_run(name, cn)
         got[cn] = {"char": char,
-                   "toggle": pool.run(("toggle", name, cn), gb.toggle_rate, c, work / "toggle"),
+                   "toggle": gate_toggle(pool, name, cn, co, ctx),
                    "prbs": pool.run(("prbs", name, cn), gb.prbs_run, c, work / "prbs"),
                    "slow": pool.run(("slow_ramp", name, cn), gb.slow_ramp, name, desc, co,
                                     char["state_levels"], work / "slow_ramp"),
@@ -133,19 +165,22 @@ def gate_submit(pool, name, ctx):
                                     work / "levels")}
         if cn == CHECK_CORNER:
             got[cn]["lone"] = pool.run(("lone", name), gb.lone_load, name, co, work / "lone")
-        klib, src = kit_lib_of(cn, ctx)
+        kcn = kit_corner(cn, ctx)
+        kco, work = ctx.corners[kcn], ctx.work / name / kcn
+        klib, src = kit_lib_of(kcn, ctx)
         trues = [t for t, _ in desc["pairs"]]
-        out = gb.Cell(kit, co, desc, trues[0]).out
+        out = gb.Cell(kit, kco, desc, trues[0]).out
         fn = lib.attr(lib.pin_block(klib, kit, out, src), "function")
         if not fn:
             raise SheetError(f"{src}: pin {kit}/{out} has no function")
-        kc = gb.Cell(kit, co, desc, trues[0], fn)
+        kc = gb.Cell(kit, kco, desc, trues[0], fn)
         got[cn]["kit"] = {
             "function": fn,
-            "toggle": pool.run(("kit_toggle", name, cn), kit_toggle, kc, work),
-            "prbs": pool.run(("kit_prbs", name, cn), gb.prbs_run, kc, work / "kit_prbs"),
-            "delay": {t: pool.run(("kit_delay", name, cn, t), gb.kit_delay,
-                                  gb.Cell(kit, co, desc, t, fn),
+            "toggle": pool.run(("kit_toggle", name, kcn), kit_toggle, kc, work,
+                               rate_estimate(klib, kit, kc.out, kc.inp, src)),
+            "prbs": pool.run(("kit_prbs", name, kcn), gb.prbs_run, kc, work / "kit_prbs"),
+            "delay": {t: pool.run(("kit_delay", name, kcn, t), gb.kit_delay,
+                                  gb.Cell(kit, kco, desc, t, fn),
                                   work / f"kit_delay_{t.lower()}") for t in trues}}
     return got
 
@@ -309,26 +344,41 @@ def gate_collect(name, ctx, got):
 
 # The latch
 
+def char_constraints(name, cname):
+    """{(kind, D edge): s} of the latch's characterisation at the constraint bench's point."""
+    char = runs.char_run(name, cname)
+    try:
+        k = char["constraint_slews_ns"].index(lb.CONSTRAINT_SLEW_NS)
+        return {(kind, e): char["constraints"][kind][e][k][k] * 1e-9
+                for kind in ("setup", "hold") for e in ("rise", "fall")}
+    except (KeyError, ValueError, IndexError, TypeError) as e:
+        raise SheetError(f"{runs.CHAR_RUNS.format(corner=cname, cell=name)}: no constraint at "
+                         f"{lb.CONSTRAINT_SLEW_NS} ns ({e!r})") from None
+
+
 def latch_submit(pool, name, ctx):
-    """The latch's delay, constraint and energy benches, and the kit latch's, on the pool."""
+    """The latch's delay, constraint and energy benches, and the kit latch's, on the pool.
+    The latch's constraint searches start about its characterisation's figures."""
     got = {}
     for cn, co in ctx.corners.items():
         work = ctx.work / name / cn
         text, src = lib_of(cn)
-        ktext, ksrc = kit_lib_of(cn, ctx)
-        mine, kit = lb.Latch(name, co), lb.Latch(LATCH_KIT, co)
+        kcn = kit_corner(cn, ctx)
+        ktext, ksrc = kit_lib_of(kcn, ctx)
+        kwork = ctx.work / name / kcn
+        mine, kit = lb.Latch(name, co), lb.Latch(LATCH_KIT, ctx.corners[kcn])
         got[cn] = {
             "energy": pool.run(("latch_energy", cn), lb.energy, mine, work / "energy"),
             "constraints": pool.run(("latch_constraints", cn), lb.constraints, mine,
-                                    work / "constraints"),
+                                    work / "constraints", char_constraints(name, cn)),
             "delay": pool.run(("latch_delay", cn), lb.delays, mine, work / "delay",
                               lib.thresholds(text, src)),
-            "kit_energy": pool.run(("latch_kit_energy", cn), lb.energy, kit,
-                                   work / "kit_energy"),
-            "kit_constraints": pool.run(("latch_kit_constraints", cn), lb.constraints, kit,
-                                        work / "kit_constraints"),
-            "kit_delay": pool.run(("latch_kit_delay", cn), lb.delays, kit, work / "kit_delay",
-                                  lib.thresholds(ktext, ksrc))}
+            "kit_energy": pool.run(("latch_kit_energy", kcn), lb.energy, kit,
+                                   kwork / "kit_energy"),
+            "kit_constraints": pool.run(("latch_kit_constraints", kcn), lb.constraints, kit,
+                                        kwork / "kit_constraints"),
+            "kit_delay": pool.run(("latch_kit_delay", kcn), lb.delays, kit,
+                                  kwork / "kit_delay", lib.thresholds(ktext, ksrc))}
     return got
 
 
@@ -414,7 +464,7 @@ def latch_kit_checks(kit):
 
 def latch_collect(name, ctx, got):
     own = runs.spec_rows(name, [r for r, _ in ctx.spec])
-    prepare(name, ctx, own, LATCH_ROWS, True)
+    failed = prepare(name, ctx, own, LATCH_ROWS, True)
     rows, kit_rows, checks, kit_checks = [], [], [], []
     for cn, co in ctx.corners.items():
         row, kit = latch_rows(name, cn, co, ctx, own, got[cn])
@@ -426,17 +476,19 @@ def latch_collect(name, ctx, got):
     return Sheet(kind="latch", desc={"title": "MCML D-latch (the study, Fig. 1(d))"},
                  rows=rows, kit=LATCH_KIT, kit_rows=kit_rows, checks=checks + kit_checks,
                  kit_area=lib.kit_area(LATCH_KIT), flop_area=lib.kit_area(KIT_FLOP),
-                 kit_energy=[], **common(name, ctx, own))
+                 arcs_failed=failed, kit_energy=[], **common(name, ctx, own))
 
 
 # The converters
 
-def converter_benches(pool, key, element, work):
-    """The delay, energy and rate benches of one cell at one corner on the pool."""
+def converter_benches(pool, key, element, work, estimate):
+    """The delay, energy and rate benches of one cell at one corner on the pool, the rate
+    search from `estimate`."""
     th = element.thresholds
     return {"delay": pool.run(("cb_delay",) + key, cb.delays, element, work / "delay", th),
             "energy": pool.run(("cb_energy",) + key, cb.energy, element, work / "energy"),
-            "rate": pool.run(("cb_rate",) + key, cb.highest_rate, element, work / "rate")}
+            "rate": pool.run(("cb_rate",) + key, cb.highest_rate, element, work / "rate",
+                             cb.RATE_BOUNDS_HZ, cb.RATE_STEPS, estimate)}
 
 
 def converter_submit(pool, name, ctx):
@@ -447,24 +499,29 @@ def converter_submit(pool, name, ctx):
         text, src = lib_of(cn)
         element = cb.Element(name, co)
         element.thresholds = lib.thresholds(text, src)
-        got[cn] = converter_benches(pool, (name, cn), element, ctx.work / name / cn)
+        estimate = rate_estimate(text, name, element.outputs[0], element.input, src)
+        got[cn] = converter_benches(pool, (name, cn), element, ctx.work / name / cn, estimate)
         leak = runs.char_run(name, cn)["leakage_nw"]
         got[cn]["static"] = Done({v: leak[f"s{v}"] * 1e-9 / co["vdd"] for v in (0, 1)})
-        ktext, ksrc = kit_lib_of(cn, ctx)
+        kcn = kit_corner(cn, ctx)
+        ktext, ksrc = kit_lib_of(kcn, ctx)
         for kit in CONVERTER_KITS:
-            element = cb.Element(kit, co)
+            element = cb.Element(kit, ctx.corners[kcn])
             element.thresholds = lib.thresholds(ktext, ksrc)
-            work = ctx.work / "kits" / cn / kit
-            got[cn][kit] = converter_benches(pool, (kit, cn), element, work)
-            got[cn][kit]["static"] = pool.run(("cb_static", kit, cn), cb.static_current,
+            work = ctx.work / "kits" / kcn / kit
+            pin, out = KIT_PINS[kit]
+            got[cn][kit] = converter_benches(pool, (kit, kcn), element, work,
+                                             rate_estimate(ktext, kit, out, pin, ksrc))
+            got[cn][kit]["static"] = pool.run(("cb_static", kit, kcn), cb.static_current,
                                               element, work / "static")
     corner = ctx.corners[CHECK_CORNER]
+    text, src = lib_of(CHECK_CORNER)
     got["rate_pair"] = (
         pool.run(("cb_rate", "mcml_buf_1", CHECK_CORNER), cb.highest_rate,
-                 cb.Element("mcml_buf_1", corner), ctx.work / "kits" / "rate_buf"),
-        pool.run(("toggle", "mcml_buf_1", CHECK_CORNER), gb.toggle_rate,
-                 gate_cell("mcml_buf_1", CHECK_CORNER, corner),
-                 ctx.work / "mcml_buf_1" / CHECK_CORNER / "toggle"))
+                 cb.Element("mcml_buf_1", corner), ctx.work / "kits" / "rate_buf",
+                 cb.RATE_BOUNDS_HZ, cb.RATE_STEPS,
+                 rate_estimate(text, "mcml_buf_1", "Y", "A", src)),
+        gate_toggle(pool, "mcml_buf_1", CHECK_CORNER, corner, ctx))
     return got
 
 

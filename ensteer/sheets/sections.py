@@ -2,6 +2,7 @@
 # sections.py: the datasheet sections every cell kind picks from
 # -----------------------------------------------------------------------------
 
+from ensteer import bench
 from ensteer import characterise as ch
 from ensteer import converter_bench as cb
 from ensteer import gate_bench as gb
@@ -45,6 +46,15 @@ def picture(s, kind, alt, caption):
         return []
     f, size = s.pics[kind]
     return [f"![{alt}]({f})", ""] + para(caption, f"The file is {f}, {kb(size)}.")
+
+
+def shared_kit_runs(s, who, whose):
+    """The sentence that names the corner whose kit runs a resistor corner takes."""
+    if not s.kit_runs:
+        return ""
+    pairs = " and ".join(f"at {cn} are the runs of {kcn}" for cn, kcn in s.kit_runs)
+    return (f"{who} no resistor, so {whose} benches {pairs}, the corner of the same process, "
+            "voltage and temperature.")
 
 
 # The heading
@@ -453,7 +463,7 @@ def kit_words(s):
                 + ", ".join(f"{group_words(w)} of {'pins' if len(ts) > 1 else 'pin'} "
                             f"{' and '.join(ts)}" for w, ts in picked.items()) + ".",
                 "Its Liberty is " + ", ".join(f"{k['lib']} at {k['corner']}" for k in s.kit_rows)
-                + ".")
+                + ".", shared_kit_runs(s, "It carries", "its"))
 
 
 def kit(s, n, numbers):
@@ -539,6 +549,18 @@ def latch_liberty_rows(s, group, source, clock):
 
 # Method
 
+def rate_words(what, load):
+    """How a rate search runs, from the interval about the one-pole rate."""
+    bounds = " and ".join(f"{f / 1e9:g}" for f in gb.TOGGLE_BOUNDS)
+    part = {2: "half", 4: "quarter", 8: "eighth", 16: "sixteenth"}[2 ** bench.START_DEPTH]
+    return (f"The {what} on a log scale between {bounds} GHz{' ' + load if load else ''}, to "
+            f"the grid of {gb.TOGGLE_STEPS} halvings of that range. It starts from the {part} "
+            "of the range which holds the one-pole rate of the cell's Liberty slew, 1 / (4 tau "
+            f"atanh 0.9) with tau the slew over ln 4, runs the {part}'s two ends, moves it by "
+            f"one {part} until the lower end passes and the upper fails, and halves it "
+            f"{gb.TOGGLE_STEPS - bench.START_DEPTH} times.")
+
+
 def method(s, n, numbers):
     if s.kind == "latch":
         return [f"## {n}. Benches", ""] + latch_benches(s)
@@ -570,8 +592,8 @@ def gate_benches(s):
               f"{gb.BIT_RATE / 1e9:.0f} Gb/s with {gb.LOAD_PF * 1e3:.0f} fF on each output. The "
               "same run gives the supply current's mean, highest and lowest value over the "
               "PRBS period, at time steps of at most "
-              f"{1e12 / gb.BIT_RATE / gb.PRBS_STEPS:.0f} ps. The toggle rate comes from "
-              f"bisection ({gb.TOGGLE_STEPS} runs after the bounds) into the same load.",
+              f"{1e12 / gb.BIT_RATE / gb.PRBS_STEPS:.0f} ps.", rate_words(
+                  "toggle rate comes from a bisection", "into the same load"),
               f"Both benches switch the first pair, {first} / {first_n}, with "
               f"{held(desc, first)}, all at the weakest levels (benches/levels.spice)."
               if several else "",
@@ -745,18 +767,23 @@ def latch_benches(s):
     paragraphs = [
         ("Each bench is one ngspice deck written by ensteer/latch_bench.py, on the netlists "
          "from `signoff extract`, the MCML latch with the reference-bias fixture and the kit "
-         "latch at the rails. Q is judged as Q - Q_N, the kit's Q_N being taken as VDD - Q."),
+         "latch at the rails. Q is judged as Q - Q_N, the kit's Q_N being taken as VDD - Q. "
+         + shared_kit_runs(s, "The kit latch carries", "its")),
         ("The delay bench closes the latch, moves D, opens it (CLK to Q), then moves D twice "
          "while it is open (D to Q), 2 ns apart, so that every output settles before its level "
          "is read. Delays run between each library's own thresholds, 50 % of the input and 54 % "
          "of the output's swing for the MCML latch and 50 % for the kit latch "
          f"({runs_dir}/CORNER/delay/ and kit_delay/)."),
         ("The constraint bench moves D before the closing edge of CLK (setup) or after it "
-         "(hold). It bisects the offset in 6 steps after two bracket runs, by the rule of the "
-         "latch's characteriser, to 2.5 ps on the MCML latch and to 5 ps on the kit latch, "
-         "whose bracket is twice as wide. Setup passes when the latch ends holding the new "
-         "value, and hold when it ends holding the old value and no output moved by 40 % of "
-         f"the swing after the edge ({runs_dir}/CORNER/constraints/ and kit_constraints/)."),
+         "(hold). On the kit latch it bisects the offset in 6 steps after two bracket runs, by "
+         "the rule of the latch's characteriser, to 5 ps, its bracket being twice as wide. On "
+         "the MCML latch it runs the two ends of the 2.5 ps interval of that bisection's grid "
+         "whose upper end is the characterisation's figure "
+         f"(build/char/CORNER/{s.name}.json), and moves the interval by 2.5 ps until its "
+         "lower end fails and its upper end passes. Setup passes when the latch ends holding "
+         "the new value, and hold when it ends holding the old value and no output moved by "
+         f"40 % of the swing after the edge ({runs_dir}/CORNER/constraints/ and "
+         "kit_constraints/)."),
         (f"The energy bench clocks the latch at {lb.CLOCK_HZ / 1e9:g} GHz, open in the first "
          "half of each period, with D a 2^7 - 1 PRBS that moves once a period while the latch "
          "holds. The run fails unless Q holds every bit late in its hold phase. The energy per "
@@ -773,16 +800,17 @@ def converter_benches(s):
     paragraphs = (
         "Each bench is one ngspice deck written by ensteer/converter_bench.py on the netlists "
         "from `signoff extract`. An MCML pin is driven at the weakest levels, a CMOS pin at the "
-        "rails, and a cell with bias pins takes the reference-bias fixture.",
+        "rails, and a cell with bias pins takes the reference-bias fixture. "
+        + shared_kit_runs(s, "The kit's cells carry", "their"),
         "The delay bench raises the input and lowers it 2 ns later. Delays run between each "
         "library's own thresholds, 50 % of the input and 54 % of the output's swing for the "
         f"library and 50 % for the kit ({s.runs}/CORNER/delay/).",
         f"The energy bench drives a 2^7 - 1 PRBS at {cb.BIT_RATE / 1e9:g} Gb/s and fails unless "
         "the output shows every bit at the end of its bit time. The energy per bit is the "
         "supply's energy over the PRBS divided by its 127 bits.",
-        "The rate bench bisects the frequency of a square wave on the input, 8 steps on a log "
-        "scale between 0.25 and 16 GHz. A rate passes when the output keeps 90 % of its full "
-        "swing over the last two periods and shows each half period's level at its end.",
+        rate_words("rate bench bisects the frequency of a square wave on the input",
+                   "") + " A rate passes when the output keeps 90 % of its full swing over the "
+        "last two periods and shows each half period's level at its end.",
         "The static bench holds the kit cell's input at each level and reads the supply "
         "current from the operating point. The converter's own static current is its "
         "characterisation's static supply power in each input state over VDD.")
