@@ -15,8 +15,8 @@ COMB_CELLS := mcml_buf_1 mcml_and2_1
 CONVERTERS := mcml_c2m_1 mcml_m2c_1
 LATCH_CELLS := mcml_dlat_1
 CELLS := $(COMB_CELLS) $(LATCH_CELLS) $(CONVERTERS)
-# Datasheets: ensteer/datasheet.py for the gates, latch_sheet.py and converter_sheet.py.
-SHEET_CELLS := $(COMB_CELLS)
+# Datasheets: ensteer/sheets, every cell kind from one pool of benches.
+SHEET_CELLS := $(CELLS)
 # Kit cells that the datasheets and the divider bench compare against, extracted by the same
 # one call.
 KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_dfrbp_1 sg13g2_dlhq_1
@@ -126,7 +126,7 @@ $(PATHS): $(EXTRACTED) $(LIB) $(wildcard lib/*.lib) $(wildcard benches/paths/*) 
 # (ensteer/divider.py prints its run count)
 divider: $(DIVIDER)
 $(DIVIDER): $(EXTRACTED) $(LIB) $(wildcard benches/divider/*) ensteer/divider.py ensteer/ngspice.py \
-            ensteer/latch_sheet.py ensteer/datasheet.py \
+            ensteer/sheets/liberty.py \
             benches/refbias.spice benches/levels.spice
 	@echo "== divider bench ($$(date -u +%T))"
 	$(PYTHON) -m ensteer.divider $(CORNERS:%=--corner %) --out build/divider --jobs $(JOBS)
@@ -163,9 +163,7 @@ netcheck-link: block-link
 # Datasheets come after the sign-off, from its report, so each figure can name that run.
 datasheet: signoff
 	@echo "== datasheets ($$(date -u +%T))"
-	$(PYTHON) -m ensteer.datasheet $(SHEET_CELLS:%=--cell %) --out build/datasheets
-	$(PYTHON) -m ensteer.latch_sheet --out build/datasheets --jobs $(JOBS)
-	$(PYTHON) -m ensteer.converter_sheet $(CONVERTERS:%=--cell %) --out build/datasheets --jobs $(JOBS)
+	$(PYTHON) -m ensteer.sheets $(SHEET_CELLS:%=--cell %) --out build/datasheets --jobs $(JOBS)
 
 # Refresh the committed views from the built ones; [[rebuilt]] holds the first four equal.
 views: $(LEF) $(LIB) $(VERILOG) $(CDL)

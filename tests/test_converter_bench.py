@@ -9,7 +9,7 @@ import pytest
 from waves import wave
 
 from ensteer import converter_bench as cb
-from ensteer.latch_bench import BenchError
+from ensteer.bench import BenchError
 
 CORNER = {"process": "tt", "vdd": 1.2, "temp": 25, "res": "typ", "cap": "typ"}
 NS = 1e-9
@@ -140,7 +140,7 @@ def test_rate_search_finds_a_boundary_between_the_bounds(tmp_path, monkeypatch):
 def test_rate_search_with_a_bound_on_the_wrong_side_fails(tmp_path, monkeypatch, limit, says):
     e = element(tmp_path, "sg13g2_buf_1", ["X", "A", "VDD", "VSS"])
     monkeypatch.setattr(cb, "toggles", lambda el, work, f: f <= limit)
-    with pytest.raises(cb.ds.SheetError, match=says):
+    with pytest.raises(BenchError, match=says):
         cb.highest_rate(e, tmp_path)
 
 

@@ -7,8 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from ensteer import cells, datasheet, ngspice
-from ensteer.datasheet import SheetError
+from ensteer import bench, cells, ngspice
+from ensteer import gate_bench as gb
+from ensteer.bench import BenchError
+from ensteer.sheets import SheetError, runs
+from ensteer.sheets import liberty as sheet_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 AND2 = cells.cell("mcml_and2_1")
@@ -52,7 +55,7 @@ AND2_LIB = liberty("mcml_and2_1", "Y", [
                                                     ("B", "A&!A_N", 0.136, 0.168),
                                                     ("B_N", "A&!A_N", 0.137, 0.169)])
 def test_delay_comes_from_the_group_of_its_related_pin(rel, when, rise, fall):
-    got = [datasheet.lib_at(AND2_LIB, "mcml_and2_1", "Y", rel, f"cell_{e}", when)
+    got = [sheet_liberty.lib_at(AND2_LIB, "mcml_and2_1", "Y", rel, f"cell_{e}", when)
            for e in ("rise", "fall")]
     assert got == [(pytest.approx(rise), when), (pytest.approx(fall), when)]
 
@@ -67,44 +70,44 @@ def test_side_state_condition_follows_cells_py():
 def test_group_with_another_condition_fails_naming_the_liberty():
     with pytest.raises(SheetError, match=r"x\.lib: no cell_rise of mcml_and2_1/Y from A when "
                                          r"A&!A_N; the Liberty has B&!B_N"):
-        datasheet.lib_at(AND2_LIB, "mcml_and2_1", "Y", "A", "cell_rise", "A&!A_N", "x.lib")
+        sheet_liberty.lib_at(AND2_LIB, "mcml_and2_1", "Y", "A", "cell_rise", "A&!A_N", "x.lib")
 
 
 def test_related_pin_matches_whole_names():
     # A's groups are not A_N's: the A_N group reads 0.081, A's 0.080.
     lib = liberty("c", "Y", [group("timing", "A_N", "", [("cell_rise", 0.081)]),
                              group("timing", "A", "", [("cell_rise", 0.080)])])
-    assert datasheet.lib_at(lib, "c", "Y", "A", "cell_rise", "")[0] == pytest.approx(0.080)
+    assert sheet_liberty.lib_at(lib, "c", "Y", "A", "cell_rise", "")[0] == pytest.approx(0.080)
 
 
 def test_power_tables_come_from_internal_power_groups():
-    v, w = datasheet.lib_at(AND2_LIB, "mcml_and2_1", "Y", "A", "rise_power", "B&!B_N")
+    v, w = sheet_liberty.lib_at(AND2_LIB, "mcml_and2_1", "Y", "A", "rise_power", "B&!B_N")
     assert (v, w) == (pytest.approx(0.01), "B&!B_N")
 
 
 def test_kit_rule_takes_the_group_without_when():
     lib = liberty("k", "X", [group("timing", "A", "B", [("cell_rise", 0.2)]),
                              group("timing", "A", "", [("cell_rise", 0.1)])])
-    assert datasheet.lib_at(lib, "k", "X", "A", "cell_rise") == (pytest.approx(0.1), "")
+    assert sheet_liberty.lib_at(lib, "k", "X", "A", "cell_rise") == (pytest.approx(0.1), "")
 
 
 def test_kit_rule_takes_the_first_when_all_carry_one():
     lib = liberty("k", "X", [group("timing", "A", "B", [("cell_rise", 0.2)]),
                              group("timing", "A", "!B", [("cell_rise", 0.3)])])
-    assert datasheet.lib_at(lib, "k", "X", "A", "cell_rise") == (pytest.approx(0.2), "B")
+    assert sheet_liberty.lib_at(lib, "k", "X", "A", "cell_rise") == (pytest.approx(0.2), "B")
 
 
 def test_missing_arc_names_the_liberty():
     with pytest.raises(SheetError, match=r"x\.lib: no cell_rise of mcml_and2_1/Y from C"):
-        datasheet.lib_at(AND2_LIB, "mcml_and2_1", "Y", "C", "cell_rise", None, "x.lib")
+        sheet_liberty.lib_at(AND2_LIB, "mcml_and2_1", "Y", "C", "cell_rise", None, "x.lib")
     with pytest.raises(SheetError, match=r"x\.lib: no pin mcml_and2_1/Z"):
-        datasheet.lib_at(AND2_LIB, "mcml_and2_1", "Z", "A", "cell_rise", None, "x.lib")
+        sheet_liberty.lib_at(AND2_LIB, "mcml_and2_1", "Z", "A", "cell_rise", None, "x.lib")
 
 
 def test_pin_capacitance():
-    assert datasheet.pin_capacitance(AND2_LIB, "mcml_and2_1", "A_N") == pytest.approx(0.0149)
+    assert sheet_liberty.pin_capacitance(AND2_LIB, "mcml_and2_1", "A_N") == pytest.approx(0.0149)
     with pytest.raises(SheetError, match="pin mcml_and2_1/Y has no capacitance"):
-        datasheet.pin_capacitance(AND2_LIB, "mcml_and2_1", "Y")
+        sheet_liberty.pin_capacitance(AND2_LIB, "mcml_and2_1", "Y")
 
 
 # 2. spec rows per cell
@@ -112,30 +115,30 @@ NAMES = ["swing", "tail_current", "gain", "and2_swing", "and2_tail_current", "an
 
 
 def test_buffer_keeps_the_bare_rows():
-    assert datasheet.spec_rows("mcml_buf_1", NAMES) == {
+    assert runs.spec_rows("mcml_buf_1", NAMES) == {
         "swing": "swing", "tail_current": "tail_current", "gain": "gain"}
 
 
 def test_library_rows_belong_to_no_cell():
     for cell in ("mcml_buf_1", "mcml_and2_1"):
-        assert "path_error" not in datasheet.spec_rows(cell, NAMES + ["path_error"])
+        assert "path_error" not in runs.spec_rows(cell, NAMES + ["path_error"])
 
 
 def test_and2_takes_its_prefixed_rows():
-    assert datasheet.spec_rows("mcml_and2_1", NAMES) == {
+    assert runs.spec_rows("mcml_and2_1", NAMES) == {
         "swing": "and2_swing", "tail_current": "and2_tail_current", "gain": "and2_gain"}
 
 
 def test_and2_never_falls_back_to_the_buffers_rows(tmp_path):
-    rows = datasheet.spec_rows("mcml_and2_1", ["swing", "tail_current"])
+    rows = runs.spec_rows("mcml_and2_1", ["swing", "tail_current"])
     assert rows == {}
     with pytest.raises(SheetError, match=r"values\.csv: the cell has no row swing"):
-        datasheet.spec_figure({}, rows, "swing", "typ_1p20V_25C", "values.csv")
+        runs.spec_figure({}, rows, "swing", "typ_1p20V_25C", "values.csv")
 
 
 def test_cell_without_a_prefix_fails():
     with pytest.raises(SheetError, match="no spec row prefix for mcml_xor2_1"):
-        datasheet.spec_rows("mcml_xor2_1", NAMES)
+        runs.spec_rows("mcml_xor2_1", NAMES)
 
 
 def test_repeated_rows_keep_every_value(tmp_path):
@@ -143,27 +146,27 @@ def test_repeated_rows_keep_every_value(tmp_path):
     p.write_text("row,where,value,unit,netlist\n"
                  "and2_tail_current,typ_1p20V_25C,99.1,uA,layout\n"
                  "and2_tail_current,typ_1p20V_25C,99.4,uA,layout\n")
-    spec = datasheet.spec_lists(p)
-    rows = datasheet.spec_rows("mcml_and2_1", [r for r, _ in spec])
-    assert datasheet.spec_figure(spec, rows, "tail_current", "typ_1p20V_25C", p) == [99.1, 99.4]
+    spec = runs.spec_lists(p)
+    rows = runs.spec_rows("mcml_and2_1", [r for r, _ in spec])
+    assert runs.spec_figure(spec, rows, "tail_current", "typ_1p20V_25C", p) == [99.1, 99.4]
     with pytest.raises(SheetError, match=r"values\.csv: no row and2_tail_current at slow"):
-        datasheet.spec_figure(spec, rows, "tail_current", "slow_1p08V_125C", p)
+        runs.spec_figure(spec, rows, "tail_current", "slow_1p08V_125C", p)
 
 
 # 3. the kit cell's pins
 def test_kit_and2_pins_follow_the_mcml_pairs():
     ports = ["X", "A", "B", "VDD", "VSS"]
-    assert datasheet.kit_pins(ports, AND2, "A") == ("X", {"B": 1})
-    assert datasheet.kit_pins(ports, AND2, "B") == ("X", {"A": 1})
+    assert gb.kit_pins(ports, AND2, "A") == ("X", {"B": 1})
+    assert gb.kit_pins(ports, AND2, "B") == ("X", {"A": 1})
 
 
 def test_kit_buffer_pins():
-    assert datasheet.kit_pins(["X", "A", "VDD", "VSS"], BUF, "A") == ("X", {})
+    assert gb.kit_pins(["X", "A", "VDD", "VSS"], BUF, "A") == ("X", {})
 
 
 def test_kit_cell_without_an_input_fails():
-    with pytest.raises(SheetError, match="the kit cell has no input B"):
-        datasheet.kit_pins(["X", "A", "VDD", "VSS"], AND2, "A")
+    with pytest.raises(BenchError, match="the kit cell has no input B"):
+        gb.kit_pins(["X", "A", "VDD", "VSS"], AND2, "A")
 
 
 @pytest.mark.parametrize("function, switch, held, sense", [("(A*B)", "A", {"B": 1}, 1),
@@ -171,18 +174,18 @@ def test_kit_cell_without_an_input_fails():
                                                            ("!(A*B)", "A", {"B": 1}, -1),
                                                            ("A", "A", {}, 1)])
 def test_kit_sense(function, switch, held, sense):
-    assert datasheet.kit_sense(function, switch, held) == sense
+    assert gb.kit_sense(function, switch, held) == sense
 
 
 def test_kit_controlling_level_fails():
-    with pytest.raises(SheetError, match=r"does not follow A with \{'B': 0\} held"):
-        datasheet.kit_sense("(A*B)", "A", {"B": 0})
+    with pytest.raises(BenchError, match=r"does not follow A with \{'B': 0\} held"):
+        gb.kit_sense("(A*B)", "A", {"B": 0})
 
 
 def test_kit_deck_holds_b_at_vdd():
     assert (ROOT / "build/extracted/sg13g2_and2_1.spice").is_file(), \
         "no extracted build/extracted/sg13g2_and2_1.spice (make extract)"
-    cell = datasheet.Cell("sg13g2_and2_1", TT, AND2, "A", "(A*B)")
+    cell = gb.Cell("sg13g2_and2_1", TT, AND2, "A", "(A*B)")
     deck = cell.deck("t", "0", "0", 0.008, "")
     assert "vhold_b hold_b 0 1.2\n" in deck
     assert "xdut x in hold_b vdd 0 sg13g2_and2_1\n" in deck
@@ -194,7 +197,7 @@ def test_mcml_deck_holds_b_at_the_weakest_one():
         "no extracted netlist build/extracted/mcml_and2_1.spice (make extract)"
     from ensteer import characterise as ch
     lo, hi = ch.levels(TT["vdd"])
-    cell = datasheet.Cell("mcml_and2_1", TT, AND2)
+    cell = gb.Cell("mcml_and2_1", TT, AND2)
     deck = cell.deck("t", "0", "0", 0.008, "")
     assert f"vhold_b hold_b 0 {hi:.6g}\n" in deck and f"vhold_b_n hold_b_n 0 {lo:.6g}\n" in deck
     assert "xdut in in_n hold_b hold_b_n y y_n vbn vbp vdd 0 mcml_and2_1\n" in deck
@@ -210,7 +213,7 @@ def test_garbled_report_names_its_file(tmp_path, text, says):
     p = tmp_path / "report.json"
     p.write_text(text)
     with pytest.raises(SheetError, match=rf"^{re.escape(str(p))}: .*{says}"):
-        datasheet.report_run(p)
+        runs.report_run(p)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -223,7 +226,7 @@ def test_garbled_values_name_their_file(tmp_path, text, says):
     p = tmp_path / "values.csv"
     p.write_text(text)
     with pytest.raises(SheetError, match=says):
-        datasheet.spec_lists(p)
+        runs.spec_lists(p)
 
 
 def test_file_changed_after_signoff_fails(tmp_path):
@@ -231,9 +234,9 @@ def test_file_changed_after_signoff_fails(tmp_path):
     p.write_text("new\n")
     report = {"inputs": {str(p.resolve()): "0" * 64}}
     with pytest.raises(SheetError, match=r"a\.lib changed after the signoff run"):
-        datasheet.check_inputs(report, "report.json", [p])
+        runs.check_inputs(report, "report.json", [p])
     with pytest.raises(SheetError, match=r"report\.json: the signoff run did not read"):
-        datasheet.check_inputs({"inputs": {}}, "report.json", [p])
+        runs.check_inputs({"inputs": {}}, "report.json", [p])
 
 
 def arcs_report(*items):
@@ -245,14 +248,14 @@ def test_failed_arcs_energy_is_returned_to_be_stated():
     report = arcs_report(("mcml_and2_1/typ_1p20V_25C/delay/Y", "pass"),
                          ("mcml_and2_1/typ_1p20V_25C/energy/Y", "fail"),
                          ("mcml_buf_1/typ_1p20V_25C/delay/Y", "fail"))
-    got = datasheet.arcs_items(report, "mcml_and2_1", "report.json")
+    got = runs.arcs_items(report, "mcml_and2_1", "report.json")
     assert list(got) == ["energy"] and got["energy"][0]["name"].endswith("energy/Y")
 
 
 def test_failed_arcs_delay_stops_the_sheet():
     report = arcs_report(("mcml_buf_1/typ_1p20V_25C/delay/Y", "fail"))
     with pytest.raises(SheetError, match=r"report\.json: `arcs` failed on mcml_buf_1's delay"):
-        datasheet.arcs_items(report, "mcml_buf_1", "report.json")
+        runs.arcs_items(report, "mcml_buf_1", "report.json")
 
 
 # 5. levels, transfer curve, supply current and the kit's peak
@@ -262,14 +265,14 @@ AND2_LEVELS = {"s11": {"Y": 1.199, "Y_N": 0.757}, "s10": {"Y": 0.760, "Y_N": 1.1
 
 
 def test_weakest_levels_take_the_highest_0_and_the_lowest_1():
-    got = datasheet.weakest_levels(AND2, AND2_LEVELS)
+    got = gb.weakest_levels(AND2, AND2_LEVELS)
     assert got == {"Y": (0.760, 1.199), "Y_N": (0.757, 1.197)}
 
 
 def test_arc_levels_hold_the_other_pair_at_its_side_state():
     # A switches with B at 1: s01 then s11. B switches with A at 1: s10 then s11.
-    assert datasheet.arc_levels(AND2, AND2_LEVELS, "A", "Y") == (0.755, 1.199)
-    assert datasheet.arc_levels(AND2, AND2_LEVELS, "B", "Y") == (0.760, 1.199)
+    assert gb.arc_levels(AND2, AND2_LEVELS, "A", "Y") == (0.755, 1.199)
+    assert gb.arc_levels(AND2, AND2_LEVELS, "B", "Y") == (0.760, 1.199)
 
 
 def test_trip_offset_of_a_straight_curve():
@@ -277,20 +280,20 @@ def test_trip_offset_of_a_straight_curve():
     # 1.0 V, reached at x = -0.4 + 0.2 / 0.5 x 0.8 = -0.08 V.
     x = [-0.4 + 0.01 * k for k in range(81)]
     y = [0.8 + 0.5 * (v + 0.4) / 0.8 for v in x]
-    x0, sense = datasheet.trip_offset(x, y, (0.8, 1.2))
+    x0, sense = gb.trip_offset(x, y, (0.8, 1.2))
     assert x0 == pytest.approx(-0.08, abs=1e-12) and sense == 1
-    x0, sense = datasheet.trip_offset(x, y[::-1], (0.8, 1.2))
+    x0, sense = gb.trip_offset(x, y[::-1], (0.8, 1.2))
     assert x0 == pytest.approx(0.08, abs=1e-12) and sense == -1
 
 
 def test_trip_offset_outside_the_sweep_fails():
-    with pytest.raises(SheetError, match="never crosses 1.25 V"):
-        datasheet.trip_offset([-0.1, 0.0, 0.1], [1.0, 1.1, 1.2], (1.2, 1.3))
+    with pytest.raises(BenchError, match="never crosses 1.25 V"):
+        gb.trip_offset([-0.1, 0.0, 0.1], [1.0, 1.1, 1.2], (1.2, 1.3))
 
 
 def test_slope_at_zero():
     x = [-0.01 + 0.001 * k for k in range(21)]
-    assert datasheet._slope(x, [2.5 * v + 1 for v in x]) == pytest.approx(2.5)
+    assert gb.slope(x, [2.5 * v + 1 for v in x]) == pytest.approx(2.5)
 
 
 def rise_liberty(cell, rows, i2="0.001, 0.0234, 0.039"):
@@ -310,35 +313,35 @@ def test_kit_peak_is_60_percent_of_vdd_over_the_rise_times_slope():
     # which is 0.72 V / 4 ns/pF.
     row = "0.016, 0.1056, 0.168"
     lib = rise_liberty("k", [row, row])
-    i, own, t = datasheet.kit_peak_hand(lib, "k", "X", "A", 1.2, "k.lib", 0.03, 0.008)
+    i, own, t = sheet_liberty.kit_peak_hand(lib, "k", "X", "A", 1.2, "k.lib", 0.03, 0.008)
     assert i == pytest.approx(180e-6) and own == pytest.approx(0.003) and t == pytest.approx(0.044)
 
 
 def test_kit_peak_load_outside_the_table_fails():
     lib = rise_liberty("k", ["0.016, 0.1056, 0.168"] * 2)
     with pytest.raises(SheetError, match="load 0.0005 pF lies outside"):
-        datasheet.kit_peak_hand(lib, "k", "X", "A", 1.2, "k.lib", 0.03, 0.0005)
+        sheet_liberty.kit_peak_hand(lib, "k", "X", "A", 1.2, "k.lib", 0.03, 0.0005)
 
 
 def test_least_delay_finds_a_negative_entry():
     lib = rise_liberty("k", ["0.016, 0.1056, 0.168"] * 2)
-    assert datasheet.lib_least_delay(lib, "k") == (pytest.approx(-0.004), "cell_rise")
+    assert sheet_liberty.lib_least_delay(lib, "k") == (pytest.approx(-0.004), "cell_rise")
 
 
 def test_corner_entry_is_the_slowest_slew_and_smallest_load():
     lib = rise_liberty("k", ["0.016, 0.1056, 0.168"] * 2)
-    assert datasheet.lib_corner_entry(lib, "k", "X", "A", "cell_rise", None, "k.lib") == (
+    assert sheet_liberty.lib_corner_entry(lib, "k", "X", "A", "cell_rise", None, "k.lib") == (
         pytest.approx(-0.004), 0.05, 0.001)
 
 
 def fake_prbs(monkeypatch, spike_bit, dip_bit):
     """ngspice replaced: the supply carries 100 uA, 150 uA 40 ps after the edge at bit
     `spike_bit` and 80 uA 10 ps before the edge at bit `dip_bit`."""
-    period = 1 / datasheet.BIT_RATE
+    period = 1 / gb.BIT_RATE
 
     def run(deck, work, name, runs=1):
         lines = []
-        for k in range(0, (datasheet.PRBS_BITS + 5) * 50 + 1):
+        for k in range(0, (gb.PRBS_BITS + 5) * 50 + 1):
             t = k * period / 50
             i = 100e-6
             if abs(t - (spike_bit * period + 40e-12)) < 1e-15:
@@ -350,12 +353,12 @@ def fake_prbs(monkeypatch, spike_bit, dip_bit):
         (Path(work) / "prbs.txt").write_text("\n".join(lines) + "\n")
         return ""
 
-    monkeypatch.setattr(datasheet.ngspice, "run", run)
+    monkeypatch.setattr(gb.ngspice, "run", run)
 
 
 def test_prbs_supply_current_peak_to_peak_and_its_edges(monkeypatch, tmp_path):
     from types import SimpleNamespace
-    bits = datasheet.prbs7()
+    bits = bench.prbs7()
     seq = [bits[0]] * 4 + bits + [bits[-1]]
     edges = [k for k in range(1, len(seq)) if seq[k] != seq[k - 1]]
     rising = next(k for k in edges if seq[k] and k > 10)
@@ -363,7 +366,7 @@ def test_prbs_supply_current_peak_to_peak_and_its_edges(monkeypatch, tmp_path):
     fake_prbs(monkeypatch, rising, falling)
     cell = SimpleNamespace(name="k", mcml=False, out="X", lo=0.0, hi=1.2, vdd=1.2,
                            deck=lambda *a, **kw: "")
-    got = datasheet.prbs_run(cell, tmp_path)
+    got = gb.prbs_run(cell, tmp_path)
     assert got["peak"] == pytest.approx(150e-6) and got["valley"] == pytest.approx(80e-6)
     assert got["pp"] == pytest.approx(70e-6)
     assert got["peak_at"][0] == pytest.approx(40e-12) and got["peak_at"][1] == "rising"
@@ -376,7 +379,7 @@ def test_prbs_supply_current_peak_to_peak_and_its_edges(monkeypatch, tmp_path):
 def test_transfer_deck_drives_the_pair_from_one_differential_source():
     assert (ROOT / "build/extracted/mcml_buf_1.spice").is_file(), \
         "no extracted netlist build/extracted/mcml_buf_1.spice (make extract)"
-    cell = datasheet.Cell("mcml_buf_1", TT, BUF)
+    cell = gb.Cell("mcml_buf_1", TT, BUF)
     inputs = "vdiff diff 0 dc 0\nbin in 0 v = 1 + v(diff) / 2\nbin_n in_n 0 v = 1 - v(diff) / 2\n"
     deck = cell.deck("t", "0", "0", 0.008, "", inputs)
     assert inputs in deck and "\nvin " not in deck and "\nvin_n " not in deck
@@ -392,7 +395,7 @@ def test_transfer_deck_drives_the_pair_from_one_differential_source():
     ({"checks": {"spec": {"status": "pass"}}, "not_run": []}, "pass"),
 ])
 def test_spec_check_not_run_or_failed(report, says):
-    assert datasheet.spec_check(report) == says
+    assert runs.spec_check(report) == says
 
 
 # An open spec check: the cell's own rows decide, whichever row of another is open.
@@ -409,7 +412,7 @@ def open_spec(*items):
     ((("path_error", "open"),), "did not pass"),
 ])
 def test_spec_check_open_judges_the_cells_rows(items, says):
-    assert datasheet.spec_check(open_spec(*items), ["swing"]) == says
+    assert runs.spec_check(open_spec(*items), ["swing"]) == says
 
 
 def test_cut_report_names_its_file(tmp_path):
@@ -417,7 +420,7 @@ def test_cut_report_names_its_file(tmp_path):
     p = tmp_path / "report.json"
     p.write_text(whole[: len(whole) // 2])
     with pytest.raises(SheetError, match=rf"^{re.escape(str(p))}: not JSON"):
-        datasheet.report_run(p)
+        runs.report_run(p)
 
 
 # A Liberty cut short reaches the datasheet as "cut short", with its file, cell and pin.
@@ -426,26 +429,26 @@ def test_cut_liberty_says_cut_short(tmp_path):
     cut = tmp_path / "cut.lib"
     cut.write_text(whole[: whole.index("pin (Y)") + 200])
     with pytest.raises(SheetError, match=r"cut\.lib is cut short inside cell mcml_buf_1, pin Y"):
-        datasheet.read_liberty(cut)
-    assert datasheet.read_liberty(ROOT / "lib/ensteer_mcml_typ_1p20V_25C.lib") == whole
+        sheet_liberty.read_liberty(cut)
+    assert sheet_liberty.read_liberty(ROOT / "lib/ensteer_mcml_typ_1p20V_25C.lib") == whole
 
 
 # The method section's path figures: committed study runs and the path bench's run.
 def test_path_method_without_a_study_run_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "LEVER_RUNS", str(tmp_path / "levers_{corner}.txt"))
+    monkeypatch.setattr(runs, "LEVER_RUNS", str(tmp_path / "levers_{corner}.txt"))
     with pytest.raises(SheetError, match="cannot read"):
-        datasheet.path_method(["typ_1p20V_25C"])
+        runs.path_method(["typ_1p20V_25C"])
 
 
 def test_path_method_with_a_garbled_study_run_fails(tmp_path, monkeypatch):
     (tmp_path / "levers_typ_1p20V_25C.txt").write_text("output_crossing_median_pct = fifty\n")
-    monkeypatch.setattr(datasheet, "LEVER_RUNS", str(tmp_path / "levers_{corner}.txt"))
+    monkeypatch.setattr(runs, "LEVER_RUNS", str(tmp_path / "levers_{corner}.txt"))
     with pytest.raises(SheetError, match="not a number"):
-        datasheet.path_method(["typ_1p20V_25C"])
+        runs.path_method(["typ_1p20V_25C"])
 
 
 def test_path_method_without_bench_rows_fails(tmp_path, monkeypatch):
     (tmp_path / "paths.json").write_text(json.dumps({"corner": "typ_1p20V_25C"}))
-    monkeypatch.setattr(datasheet, "PATH_RUNS", str(tmp_path / "paths.json"))
+    monkeypatch.setattr(runs, "PATH_RUNS", str(tmp_path / "paths.json"))
     with pytest.raises(SheetError, match="cannot read the path bench's rows"):
-        datasheet.path_method(["typ_1p20V_25C"])
+        runs.path_method(["typ_1p20V_25C"])

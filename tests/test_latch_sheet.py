@@ -9,10 +9,11 @@ import pytest
 
 from waves import wave
 
+from ensteer import bench
 from ensteer import latch_bench as lb
-from ensteer import latch_sheet as ls
-from ensteer.latch_bench import BenchError
-from ensteer.latch_sheet import SheetError
+from ensteer.bench import BenchError
+from ensteer.sheets import SheetError, gather, runs
+from ensteer.sheets import liberty as sheet_liberty
 
 CORNER = {"process": "tt", "vdd": 1.2, "temp": 25, "res": "typ", "cap": "typ"}
 NS = 1e-9
@@ -48,9 +49,9 @@ def test_edge_delay_rising_and_falling_are_told_apart():
     t = [k * 5 * STEP for k in range(801)]
     vin = wave(t, [(0, 0), (1 * NS, 1), (3 * NS, 0)], 0, 1.2)
     vout = wave(t, [(0, 0), (1.1 * NS, 1), (3.3 * NS, 0)], 0, 1.2)
-    dt, up = lb.edge_delay(t, vin, vout, (0, 1.2), 1.01 * NS, 3 * NS, 50, 50)
+    dt, up = bench.edge_delay(t, vin, vout, (0, 1.2), 1.01 * NS, 3 * NS, 50, 50)
     assert up and dt == pytest.approx(100e-12, abs=2e-12)
-    dt, up = lb.edge_delay(t, vin, vout, (0, 1.2), 3.01 * NS, 4 * NS, 50, 50)
+    dt, up = bench.edge_delay(t, vin, vout, (0, 1.2), 3.01 * NS, 4 * NS, 50, 50)
     assert not up and dt == pytest.approx(300e-12, abs=2e-12)
 
 
@@ -59,7 +60,7 @@ def test_an_output_that_does_not_follow_fails():
     vin = wave(t, [(0, 0), (1 * NS, 1)], 0, 1.2)
     flat = [0.1] * len(t)
     with pytest.raises(BenchError, match="does not follow"):
-        lb.edge_delay(t, vin, flat, (0, 1.2), 1.01 * NS, 2 * NS, 50, 50)
+        bench.edge_delay(t, vin, flat, (0, 1.2), 1.01 * NS, 2 * NS, 50, 50)
 
 
 def test_output_threshold_is_a_share_of_the_outputs_own_levels():
@@ -67,7 +68,7 @@ def test_output_threshold_is_a_share_of_the_outputs_own_levels():
     vin = wave(t, [(0, 0), (0.5 * NS, 1)], 0.814, 1.161, ramp=0)
     # the output ramps from 0.75 to 1.2 over 100 ps, so 54 % lies 54 ps into it
     vout = wave(t, [(0, 0), (0.6 * NS, 1)], 0.75, 1.2, ramp=100e-12)
-    dt, up = lb.edge_delay(t, vin, vout, (0.814, 1.161), 0.55 * NS, 2 * NS, 50, 54)
+    dt, up = bench.edge_delay(t, vin, vout, (0.814, 1.161), 0.55 * NS, 2 * NS, 50, 54)
     assert up and dt == pytest.approx(154e-12, abs=2e-12)
 
 
@@ -156,7 +157,7 @@ def test_a_pin_the_bench_does_not_drive_fails():
 
 def test_a_move_that_does_not_change_the_level_fails():
     with pytest.raises(BenchError, match="does not change"):
-        lb.edges(0, [(1e-9, 1), (2e-9, 1)], 50e-12)
+        bench.edges(0, [(1e-9, 1), (2e-9, 1)], 50e-12)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -191,7 +192,7 @@ def energy_waves(bits, current, wrong=None):
 
 
 def test_energy_per_bit_is_vdd_times_current_over_the_clock(tmp_path, monkeypatch):
-    bits = [1] * lb.LEAD_BITS + lb.prbs7(lb.PRBS_BITS)
+    bits = [1] * lb.LEAD_BITS + bench.prbs7(lb.PRBS_BITS)
     monkeypatch.setattr(lb.ngspice, "run", energy_waves(bits, 100e-6))
     e_bit, supply = lb.energy(FakeCell(), tmp_path)
     assert e_bit == pytest.approx(1.2 * 100e-6 / lb.CLOCK_HZ, rel=1e-3)
@@ -199,14 +200,14 @@ def test_energy_per_bit_is_vdd_times_current_over_the_clock(tmp_path, monkeypatc
 
 
 def test_a_wrong_held_bit_fails(tmp_path, monkeypatch):
-    bits = [1] * lb.LEAD_BITS + lb.prbs7(lb.PRBS_BITS)
+    bits = [1] * lb.LEAD_BITS + bench.prbs7(lb.PRBS_BITS)
     monkeypatch.setattr(lb.ngspice, "run", energy_waves(bits, 100e-6, wrong=40))
     with pytest.raises(BenchError, match="wrong value in 1 of"):
         lb.energy(FakeCell(), tmp_path)
 
 
 def test_prbs_has_64_ones_in_127_bits():
-    assert sum(lb.prbs7(lb.PRBS_BITS)) == 64 and len(lb.prbs7(lb.PRBS_BITS)) == 127
+    assert sum(bench.prbs7(lb.PRBS_BITS)) == 64 and len(bench.prbs7(lb.PRBS_BITS)) == 127
 
 
 # 5. Liberty lookups
@@ -230,34 +231,50 @@ def test_setup_and_hold_come_from_their_own_groups_in_either_order(order):
     groups = [timing("setup_falling", 0.06, 0.05), timing("hold_falling", -0.01, 0.02)]
     text = lib_with(groups if order == 0 else groups[::-1])
     at = (0.03, 0.03)
-    assert ls.constraint(text, "mcml_dlat_1", "D", "CLK", "setup", "rise_constraint", at, "x") \
-        == pytest.approx(0.06)
-    assert ls.constraint(text, "mcml_dlat_1", "D", "CLK", "hold", "fall_constraint", at, "x") \
-        == pytest.approx(0.02)
+    assert sheet_liberty.constraint(text, "mcml_dlat_1", "D", "CLK", "setup", "rise_constraint",
+                                    at, "x") == pytest.approx(0.06)
+    assert sheet_liberty.constraint(text, "mcml_dlat_1", "D", "CLK", "hold", "fall_constraint",
+                                    at, "x") == pytest.approx(0.02)
 
 
 def test_a_constraint_against_another_clock_is_not_taken():
     text = lib_with([timing("setup_rising", 0.06, 0.05, related="CLK_N")])
     with pytest.raises(SheetError, match="0 setup groups"):
-        ls.constraint(text, "mcml_dlat_1", "D", "CLK", "setup", "rise_constraint",
+        sheet_liberty.constraint(text, "mcml_dlat_1", "D", "CLK", "setup", "rise_constraint",
                       (0.03, 0.03), "x")
 
 
 def test_two_setup_groups_fail():
     text = lib_with([timing("setup_falling", 0.06, 0.05)] * 2)
     with pytest.raises(SheetError, match="2 setup groups"):
-        ls.constraint(text, "mcml_dlat_1", "D", "CLK", "setup", "rise_constraint",
+        sheet_liberty.constraint(text, "mcml_dlat_1", "D", "CLK", "setup", "rise_constraint",
                       (0.03, 0.03), "x")
 
 
 def test_thresholds_read_and_disagreeing_thresholds_fail():
     good = ("input_threshold_pct_rise : 50;\ninput_threshold_pct_fall : 50;\n"
             "output_threshold_pct_rise : 54;\noutput_threshold_pct_fall : 54;\n")
-    assert ls.thresholds(good, "x") == (50.0, 54.0)
+    assert sheet_liberty.thresholds(good, "x") == (50.0, 54.0)
     with pytest.raises(SheetError, match="output thresholds"):
-        ls.thresholds(good.replace("fall : 54", "fall : 50"), "x")
+        sheet_liberty.thresholds(good.replace("fall : 54", "fall : 50"), "x")
     with pytest.raises(SheetError, match="missing"):
-        ls.thresholds(good.replace("input_threshold", "other"), "x")
+        sheet_liberty.thresholds(good.replace("input_threshold", "other"), "x")
+
+
+# A constraint search from an earlier figure walks to the bisection's own interval.
+@pytest.mark.parametrize("boundary", [50.1, 57.5, 59.0, 61.0, 80.3])
+def test_walk_ends_on_the_bisections_interval(boundary):
+    def run(offsets):
+        return [o >= boundary for o in offsets]
+    walked = lb.walk(run, [60.0, 60.0], 2.5, (-40.0, 120.0))
+    whole = lb.latch.bisect(run, (-40.0, 120.0), 2)
+    flat = [x for pair in whole for x in pair]
+    assert [x for pair in walked for x in pair] == pytest.approx(flat)
+
+
+def test_walk_out_of_the_bracket_fails():
+    with pytest.raises(BenchError, match="leaves the bracket"):
+        lb.walk(lambda offsets: [False, False], [110.0, 110.0], 2.5, (-40.0, 120.0))
 
 
 # 6. the divider
@@ -281,7 +298,7 @@ def divider_lib(tcq_rise, tcq_fall, setup_rise, setup_fall):
 @pytest.mark.parametrize("setup", [(0.05, 0.03), (0.03, 0.05)])
 def test_divider_rate_by_hand(setup):
     # tcq is the mean of 0.1 and 0.3 ns, tsu the greater setup: 1 / (2 (0.2 + 0.05)) = 2 GHz
-    hand = ls.divider_hand(divider_lib(0.1, 0.3, *setup), "x")
+    hand = sheet_liberty.divider_hand(divider_lib(0.1, 0.3, *setup), "x")
     assert hand["ghz"] == pytest.approx(2.0)
     assert hand["tcq"] == pytest.approx(0.2) and hand["tsu"] == pytest.approx(0.05)
     assert [s["load"] for s in hand["stages"]] == pytest.approx([0.01, 0.018])
@@ -291,7 +308,7 @@ def test_divider_load_past_the_table_fails():
     text = divider_lib(0.1, 0.3, 0.05, 0.03).replace("pin (D) {\n      capacitance : 0.01;",
                                                      "pin (D) {\n      capacitance : 0.03;")
     with pytest.raises(SheetError, match="beyond the table"):
-        ls.divider_hand(text, "x")
+        sheet_liberty.divider_hand(text, "x")
 
 
 def write_run(path, corner="typ_1p20V_25C", mcml=1.5, kit=2.5):
@@ -302,7 +319,7 @@ def write_run(path, corner="typ_1p20V_25C", mcml=1.5, kit=2.5):
 
 
 def test_divider_run_read(tmp_path):
-    got = ls.divider_run("typ_1p20V_25C", write_run(tmp_path / "r.json"))
+    got = runs.divider_run("typ_1p20V_25C", write_run(tmp_path / "r.json"))
     assert (got["mcml"], got["kit"]) == (1.5, 2.5)
 
 
@@ -311,15 +328,15 @@ def test_divider_run_read(tmp_path):
                                      ({"kit": "fast"}, "cannot read")])
 def test_divider_run_wrong_corner_or_rate_fails(tmp_path, kw, says):
     with pytest.raises(SheetError, match=says):
-        ls.divider_run("typ_1p20V_25C", write_run(tmp_path / "r.json", **kw))
+        runs.divider_run("typ_1p20V_25C", write_run(tmp_path / "r.json", **kw))
 
 
 def test_divider_run_missing_or_garbled_fails(tmp_path):
     with pytest.raises(SheetError, match="make divider"):
-        ls.divider_run("typ_1p20V_25C", tmp_path / "none.json")
+        runs.divider_run("typ_1p20V_25C", tmp_path / "none.json")
     (tmp_path / "bad.json").write_text("{\"corner\": ")
     with pytest.raises(SheetError, match="cannot read"):
-        ls.divider_run("typ_1p20V_25C", tmp_path / "bad.json")
+        runs.divider_run("typ_1p20V_25C", tmp_path / "bad.json")
 
 
 # 7. the sheet's inputs
@@ -336,14 +353,14 @@ def signoff_run(root, rows, spec_status="pass"):
 
 
 def test_sheet_without_a_latch_row_fails(tmp_path, monkeypatch):
-    signoff_run(tmp_path, [f"dlat_{b}" for b in ls.ROWS if b != "hold_margin"])
-    monkeypatch.setattr(ls, "ROOT", tmp_path)
+    signoff_run(tmp_path, [f"dlat_{b}" for b in gather.LATCH_ROWS if b != "hold_margin"])
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
     with pytest.raises(SheetError, match="no row dlat_hold_margin"):
-        ls.make(tmp_path / "out", tmp_path / "work")
+        gather.latch_collect("mcml_dlat_1", gather.signoff_inputs(tmp_path / "work"), {})
 
 
 def test_sheet_after_a_failed_latch_row_fails(tmp_path, monkeypatch):
-    signoff_run(tmp_path, [f"dlat_{b}" for b in ls.ROWS], spec_status="fail")
-    monkeypatch.setattr(ls, "ROOT", tmp_path)
+    signoff_run(tmp_path, [f"dlat_{b}" for b in gather.LATCH_ROWS], spec_status="fail")
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
     with pytest.raises(SheetError, match="did not pass"):
-        ls.make(tmp_path / "out", tmp_path / "work")
+        gather.latch_collect("mcml_dlat_1", gather.signoff_inputs(tmp_path / "work"), {})

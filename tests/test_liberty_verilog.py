@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ensteer import datasheet, liberty, verilog
+from ensteer import liberty, verilog
+from ensteer.sheets import liberty as sheet_liberty
 from ensteer.liberty import LibertyError
 from ensteer.verilog import VerilogError
 
@@ -148,7 +149,7 @@ def test_arcs_of_the_built_liberty_lie_inside_their_tables():
     for cell in cells:
         for rel, out, rise, fall in verilog.arcs(text, cell):
             for tab, v in (("cell_rise", rise), ("cell_fall", fall)):
-                _, _, rows = datasheet.lib_table(text, cell, out, rel, tab)
+                _, _, rows = sheet_liberty.lib_table(text, cell, out, rel, tab)
                 flat = [x for r in rows for x in r]
                 assert min(flat) <= v <= max(flat), (cell, rel, out, tab)
                 assert v == rows[len(rows) // 2][len(rows[0]) // 2]

@@ -6,8 +6,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from ensteer import datasheet, measure
-from ensteer.datasheet import SheetError
+from ensteer import bench, measure
+from ensteer import gate_bench as gb
+from ensteer.bench import BenchError
+from ensteer.sheets import liberty as sheet_liberty
+from ensteer.sheets import runs
+from ensteer.sheets import SheetError
 from ensteer.measure import MeasureError
 
 PS = 1e-12
@@ -158,7 +162,7 @@ def test_read_wrdata_missing_file_raises(tmp_path):
 
 # 5. The datasheet's helpers.
 def test_prbs7_is_maximal_length():
-    bits = datasheet.prbs7(2 * 127)
+    bits = bench.prbs7(2 * 127)
     one = bits[:127]
     assert bits[127:] == one
     # 127 is prime, so the only shorter period would be 1 (a constant stream).
@@ -171,18 +175,18 @@ def test_prbs7_is_maximal_length():
 
 
 def test_prbs7_default_is_one_period():
-    assert datasheet.prbs7() == datasheet.prbs7(254)[:127]
+    assert bench.prbs7() == bench.prbs7(254)[:127]
 
 
 def test_pwl_ramps_centred_on_changing_edges_only():
     # Bits 0 1 1 0, period 10, ramp 2, t0 100: edges at 110 (0 -> 1) and 130 (1 -> 0), each
     # ramp from edge - 1 to edge + 1; no points at 120 where the bit repeats.
-    pts = datasheet.pwl([0, 1, 1, 0], 10.0, 2.0, 0.9, 1.17, 100.0)
+    pts = bench.pwl([0, 1, 1, 0], 10.0, 2.0, 0.9, 1.17, 100.0)
     assert pts == [(0.0, 0.9), (109.0, 0.9), (111.0, 1.17), (129.0, 1.17), (131.0, 0.9)]
 
 
 def test_pwl_starting_high_and_constant():
-    assert datasheet.pwl([1, 1, 1], 10.0, 2.0, 0.9, 1.17, 0.0) == [(0.0, 1.17)]
+    assert bench.pwl([1, 1, 1], 10.0, 2.0, 0.9, 1.17, 0.0) == [(0.0, 1.17)]
 
 
 # Binary-exact indices, so the fractions below are exact: rows along index_1, columns index_2.
@@ -192,10 +196,10 @@ ROWS = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 20.0]]
 
 
 def test_interp_at_grid_nodes():
-    assert datasheet.interp(I1, I2, ROWS, 0.5, 2.0) == 5.0
-    assert datasheet.interp(I1, I2, ROWS, 0.25, 1.0) == 1.0
-    assert datasheet.interp(I1, I2, ROWS, 1.0, 4.0) == 20.0
-    assert datasheet.interp(I1, I2, ROWS, 1.0, 1.0) == 6.0
+    assert sheet_liberty.interp(I1, I2, ROWS, 0.5, 2.0) == 5.0
+    assert sheet_liberty.interp(I1, I2, ROWS, 0.25, 1.0) == 1.0
+    assert sheet_liberty.interp(I1, I2, ROWS, 1.0, 4.0) == 20.0
+    assert sheet_liberty.interp(I1, I2, ROWS, 1.0, 1.0) == 6.0
 
 
 def test_interp_between_nodes_is_bilinear():
@@ -203,13 +207,13 @@ def test_interp_between_nodes_is_bilinear():
     # x2 = 3.5: (3.5 - 2) / 2 = 0.75 of the way from column 1 to column 2.
     # row 0: 2 x 0.25 + 4 x 0.75 = 3.5; row 1: 5 x 0.25 + 9 x 0.75 = 8.0;
     # 3.5 x 0.75 + 8.0 x 0.25 = 4.625. Swapped axes would give another number.
-    assert datasheet.interp(I1, I2, ROWS, 0.3125, 3.5) == pytest.approx(4.625, abs=1e-12)
+    assert sheet_liberty.interp(I1, I2, ROWS, 0.3125, 3.5) == pytest.approx(4.625, abs=1e-12)
 
 
 @pytest.mark.parametrize("x1, x2", [(0.2, 2.0), (1.5, 2.0), (0.5, 0.5), (0.5, 5.0)])
 def test_interp_outside_the_index_raises(x1, x2):
     with pytest.raises(SheetError, match="outside the table's index"):
-        datasheet.interp(I1, I2, ROWS, x1, x2)
+        sheet_liberty.interp(I1, I2, ROWS, x1, x2)
 
 
 @pytest.mark.parametrize("value, reference, ok", [
@@ -221,7 +225,7 @@ def test_interp_outside_the_index_raises(x1, x2):
     (-1.25 - 2 ** -20, -1.0, False), (-0.75 + 2 ** -20, -1.0, False),
 ])
 def test_within(value, reference, ok):
-    assert datasheet.within(value, reference, 0.25) is ok
+    assert runs.within(value, reference, 0.25) is ok
 
 
 F_LIMIT = 3.3e9
@@ -235,8 +239,8 @@ def test_toggle_rate_bisection_brackets_the_limit(monkeypatch, tmp_path):
         asked.append(f)
         return f < F_LIMIT
 
-    monkeypatch.setattr(datasheet, "toggles_ok", ok)
-    lo, hi = datasheet.toggle_rate(CELL, tmp_path, steps=8, bounds=(0.25e9, 16e9))
+    monkeypatch.setattr(gb, "toggles_ok", ok)
+    lo, hi = gb.toggle_rate(CELL, tmp_path, steps=8, bounds=(0.25e9, 16e9))
     # The two bounds, then 8 steps.
     assert len(asked) == 10
     assert lo < F_LIMIT <= hi
@@ -247,15 +251,15 @@ def test_toggle_rate_bisection_brackets_the_limit(monkeypatch, tmp_path):
 
 
 def test_toggle_rate_lower_bound_failing_raises(monkeypatch, tmp_path):
-    monkeypatch.setattr(datasheet, "toggles_ok", lambda cell, work, f: False)
-    with pytest.raises(SheetError, match="does not toggle even at"):
-        datasheet.toggle_rate(CELL, tmp_path)
+    monkeypatch.setattr(gb, "toggles_ok", lambda cell, work, f: False)
+    with pytest.raises(BenchError, match="does not toggle even at"):
+        gb.toggle_rate(CELL, tmp_path)
 
 
 def test_toggle_rate_upper_bound_passing_raises(monkeypatch, tmp_path):
-    monkeypatch.setattr(datasheet, "toggles_ok", lambda cell, work, f: True)
-    with pytest.raises(SheetError, match="still toggles at"):
-        datasheet.toggle_rate(CELL, tmp_path)
+    monkeypatch.setattr(gb, "toggles_ok", lambda cell, work, f: True)
+    with pytest.raises(BenchError, match="still toggles at"):
+        gb.toggle_rate(CELL, tmp_path)
 
 
 def test_spec_values(tmp_path):
@@ -263,7 +267,7 @@ def test_spec_values(tmp_path):
     p.write_text("row,where,value,unit,netlist\n"
                  "swing,typ_1p20V_25C,0.312672,V,layout\n"
                  "gain,slow_1p08V_125C,1.22616,V/V,layout\n\n")
-    assert datasheet.spec_values(p) == {("swing", "typ_1p20V_25C"): 0.312672,
+    assert runs.spec_values(p) == {("swing", "typ_1p20V_25C"): 0.312672,
                                        ("gain", "slow_1p08V_125C"): 1.22616}
 
 
@@ -273,4 +277,24 @@ def test_spec_values_garbled_row_fails(tmp_path, row, says):
     p = tmp_path / "values.csv"
     p.write_text("row,where,value,unit,netlist\n" + row + "\n")
     with pytest.raises(SheetError, match=says):
-        datasheet.spec_values(p)
+        runs.spec_values(p)
+
+
+# A search from an estimate lands on the whole bisection's grid interval, in fewer runs.
+@pytest.mark.parametrize("limit", [0.3e9, 1.67e9, 2.35e9, 6.65e9, 12e9])
+@pytest.mark.parametrize("share", [0.2, 0.8, 1.3, 5.0])
+def test_rate_search_from_an_estimate_ends_as_the_whole_bisection(limit, share):
+    whole, walked = [], []
+    a = bench.rate_search("x", lambda w, f: whole.append(f) or f < limit, "w", 8,
+                          (0.25e9, 16e9))
+    b = bench.rate_search("x", lambda w, f: walked.append(f) or f < limit, "w", 8,
+                          (0.25e9, 16e9), limit * share)
+    assert b == pytest.approx(a, rel=1e-12)
+    assert len(whole) == 10 and len(walked) < 10 + 8
+
+
+@pytest.mark.parametrize("limit, says", [(0.1e9, "does not toggle even at"),
+                                         (20e9, "still toggles at")])
+def test_rate_search_from_an_estimate_past_a_bound_fails(limit, says):
+    with pytest.raises(BenchError, match=says):
+        bench.rate_search("x", lambda w, f: f < limit, "w", 8, (0.25e9, 16e9), 2e9)
