@@ -143,6 +143,29 @@ class Panel:
         return self
 
 
+def marks_svg(p, px, py, left, plot_w, y0):
+    """The dashed lines and labels of a panel's marks."""
+    out = []
+    for axis, value, label in p.marks:
+        if axis == "x":
+            X = px(value)
+            out.append(f'<line x1="{X:.1f}" y1="{y0}" x2="{X:.1f}" y2="{y0 + p.height}" '
+                       f'stroke="#777777" stroke-dasharray="4 3"/>')
+            if label:
+                right_half = X > left + plot_w / 2
+                out.append(f'<text x="{X - 3 if right_half else X + 3:.1f}" y="{y0 + 11}" '
+                           f'text-anchor="{"end" if right_half else "start"}" '
+                           f'fill="#555555">{escape(label)}</text>')
+        else:
+            Y = py(value)
+            out.append(f'<line x1="{left}" y1="{Y:.1f}" x2="{left + plot_w}" '
+                       f'y2="{Y:.1f}" stroke="#777777" stroke-dasharray="4 3"/>')
+            if label:
+                out.append(f'<text x="{left + 3}" y="{Y - 3:.1f}" fill="#555555">'
+                           f'{escape(label)}</text>')
+    return out
+
+
 def svg(panels, width=680, left=64, top=14, gap=44, bottom=40, tolerance=0.25):
     """SVG text of panels stacked on one another, each with its axes, ticks, grid, marks and
     legend to the right; each series is held inside its panel and simplified to `tolerance`
@@ -182,24 +205,7 @@ def svg(panels, width=680, left=64, top=14, gap=44, bottom=40, tolerance=0.25):
             out.append(f'<text x="{left - 5}" y="{Y + 4:.1f}" '
                        f'text-anchor="end">{tick_text(y, ys)}</text>')
 
-        # marks
-        for axis, value, label in p.marks:
-            if axis == "x":
-                X = px(value)
-                out.append(f'<line x1="{X:.1f}" y1="{y0}" x2="{X:.1f}" y2="{y0 + p.height}" '
-                           f'stroke="#777777" stroke-dasharray="4 3"/>')
-                if label:
-                    right_half = X > left + plot_w / 2
-                    out.append(f'<text x="{X - 3 if right_half else X + 3:.1f}" y="{y0 + 11}" '
-                               f'text-anchor="{"end" if right_half else "start"}" '
-                               f'fill="#555555">{escape(label)}</text>')
-            else:
-                Y = py(value)
-                out.append(f'<line x1="{left}" y1="{Y:.1f}" x2="{left + plot_w}" '
-                           f'y2="{Y:.1f}" stroke="#777777" stroke-dasharray="4 3"/>')
-                if label:
-                    out.append(f'<text x="{left + 3}" y="{Y - 3:.1f}" fill="#555555">'
-                               f'{escape(label)}</text>')
+        out += marks_svg(p, px, py, left, plot_w, y0)
 
         # Series are clamped to the panel in the points themselves, since some renderers draw a
         # clipPath's own shape.
