@@ -117,16 +117,16 @@ def ramp(t0, dur, v0, v1):
     return f"[ 0 {v0} {t0:.6g} {v0} {t0 + dur:.6g} {v1} 1000 {v1} ]"
 
 
-def _sweep(ins, outs, lo, hi, slew_ns, edges, tag, loads=LOADS_PF):
-    """Control lines of every load of `loads` and each edge in `edges` at one input slew,
-    with the files they write and the ramp's times."""
+def _sweep(ins, outs, lo, hi, slew_ns, edges, tag, loads=None):
+    """Control lines of every load of `loads` (LOADS_PF unless given) and each edge in
+    `edges` at one input slew, with the files they write and the ramp's times."""
     va, vb = (f"v{p.lower()}" if p else None for p in ins)
     dur = slew_ns * 1e-9 / RAMP_SHARE
     t0 = LEAD_S + dur / 2
     tstep = 10e-12 + dur / 100
     tstop = t0 + dur + SETTLE_S
     d, files = "", []
-    for c in loads:
+    for c in LOADS_PF if loads is None else loads:
         for edge in edges:
             a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
             d += f"alter @{va}[pwl] = {ramp(t0, dur, a0, a1)}\n"
@@ -158,9 +158,10 @@ def _timing_head(name, ports, desc, corner, netlist, pair, title, state):
     return d + TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
 
 
-def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag, loads=LOADS_PF):
-    """One run: every load of `loads` and both edges of one pair at one input slew, the other
-    pairs at their side states. A pair without a complement is one CMOS pin."""
+def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag, loads=None):
+    """One run: every load of `loads` (LOADS_PF unless given) and both edges of one pair at
+    one input slew, the other pairs at their side states. A pair without a complement is one
+    CMOS pin."""
     lo, hi = pin_range(desc, pair[0], corner["vdd"])
     title = f"pair {pair[0]}/{pair[1]}" if pair[1] else f"pair {pair[0]}"
     d = _timing_head(name, ports, desc, corner, netlist, pair, f"{title} slew {slew_ns} ns",
