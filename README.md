@@ -158,7 +158,7 @@ which carry three 8-finger devices each.
 The latch (`layout/mcml_dlat.rb`, the universal gate's generator with the latch's wiring) holds
 with its cross-coupled pair on CLK_N's branch. The two hold gates cross the cell above the VBP
 track, one on Metal1 and one on Metal2. Its datasheet
-([doc/datasheets/mcml_dlat_1.md](doc/datasheets/mcml_dlat_1.md), `ensteer/latch_sheet.py`) runs
+([doc/datasheets/mcml_dlat_1.md](doc/datasheets/mcml_dlat_1.md), `ensteer/sheets/`) runs
 it and the kit's `sg13g2_dlhq_1` on the same benches (`ensteer/latch_bench.py`). The table below
 gives its run of 2026-12-20 at typ_1p20V_25C, with 30 ps slews and 8 fF on each output. The kit
 latch's GATE plays the part of CLK.
@@ -226,7 +226,7 @@ at typ (the static bench of the datasheet run of 2026-12-20), under the library'
 because at the weakest levels its tail runs in triode in both input states. The converters'
 sizes come from the schematic decks in `study/converters/` (2026-12-20, eleven variants).
 
-The converters' datasheets (`ensteer/converter_sheet.py`, `ensteer/converter_bench.py`) also set
+The converters' datasheets (`ensteer/sheets/`, `ensteer/converter_bench.py`) also set
 each converter beside the transparent `sg13g2_dlhq_1` on the same delay, energy, rate and static
 benches. In their run of 2026-12-20 at typ_1p20V_25C the kit latch takes 203.3 / 177.0 ps and
 12.6 fJ a bit and toggles up to 2.35 GHz.
@@ -377,6 +377,17 @@ library after that commit, so their characterisation and datasheets are not in t
 | datasheets (the buffer's and the AND2's benches, then the latch's delay, constraint and energy benches with the kit latch, three corners) | 9.13 |
 | whole `.ci/run` on a clean clone (`make test` 50.03 of it) | 50.07 |
 
+The datasheet step now runs as one command, `python3 -m ensteer.sheets`, with every sheet's
+benches on one pool of workers. The table below gives that step alone for the five cells at
+three corners, under `taskset -c 6,7` with `--jobs 2` and nothing else on those cores, on this
+machine, 2026-12-20 and 2026-12-21. The three commands it replaces are those of commit
+"Characterisation from settled states over one pool, ...".
+
+| datasheet step, five cells, three corners | minutes |
+|---|---|
+| the three commands `ensteer.datasheet`, `ensteer.latch_sheet` and `ensteer.converter_sheet`, two runs | 5.82 and 5.39 |
+| `python3 -m ensteer.sheets`, three runs | 3.14, 3.58 and 2.93 |
+
 The own DRC decks, a step of the plan, are not built yet and have no minutes. The
 studies run outside CI, each reported in its document. The swing study's revision 2 decks `s7`
 to `s11` (`study/swing/run.sh`) take 3.8 min, its extracted variants
@@ -471,13 +482,13 @@ The table below gives what each folder holds.
 |---|---|
 | `layout/` | KLayout Ruby, with `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb` (the buffer, and with its inverter the CMOS-to-MCML converter), `mcml_ugate.rb` (the universal gate, with a wiring for each use), `mcml_dlat.rb` (the D-latch's wiring), `mcml_m2c.rb` (the MCML-to-CMOS converter), `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `cdl.py`, `datasheet.py`, `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `netcheck.py` (the own net check), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `latch_sheet.py` (the latch's datasheet benches and sheet), `converter_bench.py` and `converter_sheet.py` (the converters') |
+| `ensteer/` | Python drivers `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `cdl.py`, `sheets/` (every datasheet, one section function shared by every kind of cell), `bench.py` (the helpers every bench and datasheet shares), `gate_bench.py` (the gates' datasheet benches), `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `netcheck.py` (the own net check), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `converter_bench.py` (the latch's and the converters' datasheet benches) |
 | `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp`, `gain_and2.sp`, `dc_dlat.sp`, `gain_dlat.sp`, `dc_c2m.sp`, `dc_m2c.sp` and `duty_m2c.sp`, `divider/` with the two divide-by-two decks, `paths/` with the path bench's chain netlists and its generated deck `chains.sp`, and `review/` with the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
 | `study/swing/` | the swing study's decks, `extracted.sh` for drawn variants and `runs/` with their printed lines ([doc/swing-study.md](doc/swing-study.md)) |
 | `study/converters/` | the converters' first schematic decks, `c2m_first.sp` and the M2C's sizing decks `m2c_sizing_tt.sp` and `m2c_sizing_ss.sp` with their shared body |
 | `study/paths/` | `levers.py`, the path bench under each characterisation lever, and `runs/` with its printed lines ([doc/path-study.md](doc/path-study.md)) |
 | `signoff/` | `ensteer.toml`, the locked `ensteer.limits.toml`, `pending` |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, generated by `ensteer/lef.py`, `liberty.py`, `verilog.py`, `cdl.py` (`make views`, each says so in its header), held to the built ones by `[[rebuilt]]`. The kit's own LVS deck matches each cell's layout to the CDL (`tests/test_kit_lvs.py`) |
-| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [template](doc/template.md), [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `ensteer/datasheet.py`, `ensteer/latch_sheet.py` and `ensteer/converter_sheet.py`) |
+| `doc/` | [review table](doc/design_review.rst) of the design review's findings, [template](doc/template.md), [swing study](doc/swing-study.md), [path study](doc/path-study.md), `datasheets/` (generated by `python3 -m ensteer.sheets`) |
 | `block/` | the routed block, with its structural netlist, ORFS configuration, the cluster placement hook and the link-only script for the faults |
 | `tests/` | pytest, with `tests/cases/` for inputs the tests build, `tests/fixtures/` for files taken from a tool's run (an OpenSTA report) and `tests/faults/` for planted-fault patches |
