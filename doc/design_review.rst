@@ -130,9 +130,10 @@ The table below gives each finding with its failing case, severity, fix, cover a
      - The toggle rate is checked against f = 1/(4 tau atanh 0.9) with tau from the cell's
        Liberty slew within 30 %, and the swing against one lone load at the fixture's VBP
        carrying the replica's current within 20 % (Ensteer architecture, section 7).
-     - ``ensteer/datasheet.py`` runs both, with energy per bit against VDD x I / bit rate and
-       tail current against the tail's W/L over the replica's times 100 uA, each within 5 %. All four agree at tt in
-       the datasheet of the run of 2026-12-19 (doc/datasheets/mcml_buf_1.md).
+     - The datasheets (``ensteer/sheets/``) run both, with energy per bit against VDD x I / bit
+       rate and tail current against the tail's W/L over the replica's times 100 uA, each within
+       5 %. All four agreed at tt in the datasheet of the run of 2026-12-19
+       (doc/datasheets/mcml_buf_1.md).
      - Met.
    * - DR-10
      - Setup and hold on 5 x 5 grids, both edges, with 7 bisection steps take about 800

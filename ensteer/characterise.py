@@ -10,12 +10,12 @@ import contextlib
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ensteer import cells, measure, ngspice
+from ensteer.bench import BenchError, levels
 
 ROOT = Path(__file__).resolve().parents[1]
 SLEWS_NS = [0.01, 0.03, 0.07, 0.15, 0.3]
@@ -36,18 +36,6 @@ STATE_FILE = "static.ic"
 
 class CharError(Exception):
     """A run failed or a figure could not be measured."""
-
-
-def levels(vdd, path=ROOT / "benches/levels.spice"):
-    """(0 level, 1 level) of the weakest levels, numeric at this vdd."""
-    got = {}
-    for ln in Path(path).read_text().splitlines():
-        m = re.match(r"\s*\.param\s+(hi0|lo1)\s*=\s*\{\s*vdd\s*-\s*([0-9.]+)\s*\}\s*$", ln)
-        if m:
-            got[m.group(1)] = vdd - float(m.group(2))
-    if set(got) != {"hi0", "lo1"}:
-        raise CharError(f"{path}: cannot read hi0 and lo1 as 'vdd - x'")
-    return got["hi0"], got["lo1"]
 
 
 def pin_range(desc, pin, vdd):
@@ -129,16 +117,16 @@ def ramp(t0, dur, v0, v1):
     return f"[ 0 {v0} {t0:.6g} {v0} {t0 + dur:.6g} {v1} 1000 {v1} ]"
 
 
-def _sweep(ins, outs, lo, hi, slew_ns, edges, tag):
-    """Control lines of every load and each edge in `edges` at one input slew, with the
-    files they write and the ramp's times."""
+def _sweep(ins, outs, lo, hi, slew_ns, edges, tag, loads=None):
+    """Control lines of every load of `loads` (LOADS_PF unless given) and each edge in
+    `edges` at one input slew, with the files they write and the ramp's times."""
     va, vb = (f"v{p.lower()}" if p else None for p in ins)
     dur = slew_ns * 1e-9 / RAMP_SHARE
     t0 = LEAD_S + dur / 2
     tstep = 10e-12 + dur / 100
     tstop = t0 + dur + SETTLE_S
     d, files = "", []
-    for c in LOADS_PF:
+    for c in LOADS_PF if loads is None else loads:
         for edge in edges:
             a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
             d += f"alter @{va}[pwl] = {ramp(t0, dur, a0, a1)}\n"
@@ -170,14 +158,16 @@ def _timing_head(name, ports, desc, corner, netlist, pair, title, state):
     return d + TRAN_OPTIONS + "\n.control\nset wr_singlescale\n"
 
 
-def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag):
-    """One run: every load and both edges of one pair at one input slew, the other pairs at
-    their side states. A pair without a complement is one CMOS pin."""
+def timing_deck(name, ports, desc, corner, netlist, pair, slew_ns, tag, loads=None):
+    """One run: every load of `loads` (LOADS_PF unless given) and both edges of one pair at
+    one input slew, the other pairs at their side states. A pair without a complement is one
+    CMOS pin."""
     lo, hi = pin_range(desc, pair[0], corner["vdd"])
     title = f"pair {pair[0]}/{pair[1]}" if pair[1] else f"pair {pair[0]}"
     d = _timing_head(name, ports, desc, corner, netlist, pair, f"{title} slew {slew_ns} ns",
                      None)
-    body, files, tm = _sweep(pair, desc["outputs"], lo, hi, slew_ns, ("rise", "fall"), tag)
+    body, files, tm = _sweep(pair, desc["outputs"], lo, hi, slew_ns, ("rise", "fall"), tag,
+                             loads)
     return d + body + ".endc\n.end\n", files, tm
 
 
@@ -388,8 +378,8 @@ def main(argv=None):
     try:
         for path in run_all(a.cell, a.corner, a.out, a.jobs, a.netlist):
             print(f"wrote {path}")
-    except (CharError, latch.LatchError, KeyError, cells.CellError, measure.MeasureError,
-            ngspice.SpiceError) as e:
+    except (CharError, BenchError, latch.LatchError, KeyError, cells.CellError,
+            measure.MeasureError, ngspice.SpiceError) as e:
         print(f"characterise: {e}", file=sys.stderr)
         return 1
     return 0

@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ensteer import cells, characterise, measure, ngspice
+from ensteer import bench, cells, characterise, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN_DIR = ROOT / "benches/paths"
@@ -202,13 +202,6 @@ def waves_names(chains):
     return names
 
 
-def _value_at(t, v, x):
-    for k in range(1, len(t)):
-        if t[k] >= x:
-            return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-    raise PathError(f"the run ends before {x:.3g} s")
-
-
 def thresholds(lib):
     """The Liberty's delay and slew thresholds in % of a pin's own swing."""
     try:
@@ -233,7 +226,7 @@ def spice_edges(waves, chains, vdd, thresholds):
     in_p's being the weakest levels that the ramp runs between."""
     t = waves["t"]
     th = thresholds
-    in_lo, in_hi = characterise.levels(vdd)
+    in_lo, in_hi = bench.levels(vdd)
     out = {}
     for copy, chain, _ in copies(chains):
         out[copy] = {}
@@ -245,8 +238,8 @@ def spice_edges(waves, chains, vdd, thresholds):
             nets = {}
             for n in signal_nets(chain):
                 v = waves[node(copy, n)]
-                before = _value_at(t, v, EDGE_S[0] - 0.05e-9)
-                after = _value_at(t, v, EDGE_S[1] - 0.05e-9)
+                before = bench.level_at(t, v, EDGE_S[0] - 0.05e-9)
+                after = bench.level_at(t, v, EDGE_S[1] - 0.05e-9)
                 lo, hi = min(before, after), max(before, after)
                 if hi - lo < 0.1:
                     raise PathError(f"{copy}: net {n} does not switch ({before:.3f} V, "
@@ -485,7 +478,8 @@ def main(argv=None):
                 print(f"== paths {c}\n{text}")
         else:
             ap.error("give --corner, --post or --write-deck")
-    except (PathError, ngspice.SpiceError, measure.MeasureError, characterise.CharError) as e:
+    except (PathError, ngspice.SpiceError, measure.MeasureError, characterise.CharError,
+            bench.BenchError) as e:
         print(f"paths: {e}", file=sys.stderr)
         return 1
     return 0

@@ -26,7 +26,7 @@ which carry three 8-finger devices each.
 The latch (`layout/mcml_dlat.rb`, the universal gate's generator with the latch's wiring) holds
 with its cross-coupled pair on CLK_N's branch. The two hold gates cross the cell above the VBP
 track, one on Metal1 and one on Metal2. Its datasheet
-([doc/datasheets/mcml_dlat_1.md](datasheets/mcml_dlat_1.md), `ensteer/latch_sheet.py`) runs
+([doc/datasheets/mcml_dlat_1.md](datasheets/mcml_dlat_1.md), `ensteer/sheets/`) runs
 it and the kit's `sg13g2_dlhq_1` on the same benches (`ensteer/latch_bench.py`). The table below
 gives its run of 2026-12-20 at typ_1p20V_25C, with 30 ps slews and 8 fF on each output. The kit
 latch's GATE plays the part of CLK.
@@ -112,7 +112,7 @@ at typ (the static bench of the datasheet run of 2026-12-20), under the library'
 because at the weakest levels its tail runs in triode in both input states. The converters'
 sizes come from the schematic decks in `study/converters/` (2026-12-20, eleven variants).
 
-The converters' datasheets (`ensteer/converter_sheet.py`, `ensteer/converter_bench.py`) also set
+The converters' datasheets (`ensteer/sheets/`, `ensteer/converter_bench.py`) also set
 each converter beside the transparent `sg13g2_dlhq_1` on the same delay, energy, rate and static
 benches. In their run of 2026-12-20 at typ_1p20V_25C the kit latch takes 203.3 / 177.0 ps and
 12.6 fJ a bit and toggles up to 2.35 GHz.
