@@ -67,8 +67,8 @@ includes `signoff/ensteer.limits.toml`, the committed copy of the shared lock, m
 rsync command that `signoff help project` gives. `signoff run` compares the two when the shared
 folder lies beside the checkout, and reports `lock` as N/A without it.
 
-The `signoff run` of `make test` in the clean-clone CI run of 2026-12-20 named in the CI table
-gives **SIGNOFF OPEN**. Thirteen checks pass and `goals` has nothing to judge. `spec` passes 30
+The `signoff run` of `make test` in the clean-clone CI run named in the CI table gives
+**SIGNOFF OPEN**. Thirteen checks pass and `goals` has nothing to judge. `spec` passes 30
 of its 31 rows at three corners. The other row is `path_error`, the path bench's row, which
 stands open on the pending list with its figures (section "Whole paths"). `signoff/pending` also
 holds every cell, row, target, bench, study, check and fault of the plan not built or met yet
@@ -184,32 +184,32 @@ of the runs of 2026-12-19 and earlier on 2026-12-20 to the digits shown.
 
 ## CI time
 
-The table below gives the minutes of each step of `.ci/run` on a clean clone of commit c33a02a
-("Characterisation from settled states over one pool, ..."), with the shared folder beside it and
-an empty HOME, under `taskset -c 0,1` with no other job on those two cores, on 2026-12-20. Each
-figure is read off the timed line that each step of the Makefile prints. The plan's targets for
-this release are at most 8 min for characterisation and 3 min for the divider bench, and both
-are met.
+The table below gives the minutes of each step of `.ci/run` on a clean clone of commit d9a126b
+("One datasheet package, ensteer/sheets: ..."), with the shared folder beside it and an empty
+HOME, under `taskset -c 0,1` with no other job on those two cores, on 2026-12-21. Each figure is
+read off the timed line that each step of the Makefile prints. The plan's targets for this
+release are at most 8 min for characterisation, 3 min for the divider bench, 4 min for the
+datasheets and 30 min for the whole run. The datasheets took 4.27 min in this run, and they
+stand on `signoff/pending` with that figure. The other three targets are met.
 
 | step | minutes |
 |---|---|
-| install (`pip install -r requirements.txt`, Debian `make` already present) | 0.02 |
-| layouts (`make gds`, five cells) | 0.30 |
+| install (`pip install -r requirements.txt`, Debian `make` already present) | 0.03 |
+| layouts (`make gds`, five cells) | 0.25 |
 | LEF | 0.03 |
 | extraction (`signoff extract`, the library's cells and the four kit cells) | 0.08 |
-| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 48 constraint steps of 6 runs) | 4.68 |
-| Liberty, Verilog and CDL | 0.02 |
-| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 0.93 |
-| divider bench (`make divider`, 6 searches of 7 runs over one pool of 2 workers) | 2.27 |
-| routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.70 |
-| unit tests (`pytest`, 541 tests, with the kit's LVS on three cells and the energy decks) | 4.65 |
+| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 48 constraint steps of 6 runs) | 4.40 |
+| Liberty, Verilog and CDL | 0.03 |
+| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 1.22 |
+| divider bench (`make divider`, 6 searches of 7 runs over one pool of 2 workers) | 1.87 |
+| routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.10 |
+| unit tests (`pytest`, 576 tests, with the kit's LVS on three cells and the energy decks) | 4.65 |
 | own net check on the linked and the routed block | 0.03 |
-| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 7.68 |
-| datasheets (five cells and their kit cells at three corners) | 6.33 |
-| whole `.ci/run` (`make test` 28.72 of it) | 28.73 |
+| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 6.50 |
+| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 4.27 |
+| whole `.ci/run` (`make test` 24.45 of it) | 24.48 |
 
-The own DRC decks, a step of the plan, are not built yet and have no minutes. The studies run
-outside CI, each reported in its document.
+The own DRC decks are not built yet, and the studies run outside CI.
 
 ## Template (requirement 1)
 
