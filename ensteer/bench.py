@@ -4,6 +4,7 @@
 
 import math
 import re
+import threading
 from pathlib import Path
 
 from ensteer import measure, ngspice
@@ -34,6 +35,38 @@ def levels(vdd, path=ROOT / "benches/levels.spice"):
     if set(got) != {"hi0", "lo1"}:
         raise BenchError(f"{path}: cannot read hi0 and lo1 as 'vdd - x'")
     return got["hi0"], got["lo1"]
+
+
+# The fixture's settled state. The fixture's two bounded amplifiers send ngspice's operating
+# point into gmin stepping in every deck that holds it, so each transient starts from the
+# fixture's own solution, solved once a corner, as .ic lines on its nodes.
+FIXTURE_RUNS = ROOT / "build/fixture_state"
+_FIXTURE = {}
+_FIXTURE_LOCK = threading.Lock()
+
+
+def fixture_ic(corner, vbn="vbn", vbp="vbp"):
+    """`.ic` lines of the reference-bias fixture `xbias` settled at a corner, its outputs on
+    the nodes `vbn` and `vbp`."""
+    key = "_".join(str(corner[k]) for k in ("process", "vdd", "temp", "res", "cap"))
+    with _FIXTURE_LOCK:
+        if key not in _FIXTURE:
+            deck = ("* fixture alone\n" + ngspice.header(corner)
+                    + f".include {(ROOT / 'benches/refbias.spice').resolve()}\n"
+                    + "vvdd vdd 0 {vdd}\nevddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+                    + ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n"
+                    + ".control\nop\nwrnodev fixture.ic\n.endc\n.end\n")
+            try:
+                ngspice.run(deck, FIXTURE_RUNS / key, "fixture.sp")
+                nodes = ngspice.read_nodes(FIXTURE_RUNS / key / "fixture.ic")
+            except ngspice.SpiceError as e:
+                raise BenchError(f"the fixture's settled state: {e}") from None
+            got = {n: v for n, v in nodes.items() if n.startswith("xbias.") or n in ("vbn", "vbp")}
+            if not {"vbn", "vbp"} <= set(got):
+                raise BenchError("the fixture's settled state lacks vbn or vbp")
+            _FIXTURE[key] = got
+    state = {({"vbn": vbn, "vbp": vbp}.get(n, n)): v for n, v in _FIXTURE[key].items()}
+    return ngspice.ic_lines(state)
 
 
 # Netlists and runs

@@ -71,6 +71,7 @@ class Element:
         if self.biased:
             d += f".include {(ROOT / 'benches/refbias.spice').resolve()}\n"
             d += "evddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+            d += bench.fixture_ic(self.corner)
             nodes.update(VBN="vbn", VBP="vbp")
         for pin, inv in ((self.input, False), (self.input_n, True)):
             if pin is None:

@@ -223,14 +223,22 @@ def netlists(kind, folder=EXTRACTED):
 
 def deck(kind, corner, period, folder=EXTRACTED):
     """The divider's bench made runnable at one clock period."""
-    bench = BENCHES / DIVIDERS[kind]["deck"]
+    path = BENCHES / DIVIDERS[kind]["deck"]
     includes = netlists(kind, folder) + DIVIDERS[kind]["includes"]
     edit = (PERIOD_LINE, f".param period = {period:.6g}")
-    text = ngspice.bench_deck(bench, corner, includes, edit)
+    text = ngspice.bench_deck(path, corner, includes, edit)
     m = re.search(r"^\.param cycles = (\d+)\s*$", text, re.M)
     if not m or int(m.group(1)) < SETTLE_CYCLES + JUDGED_CYCLES + 2:
-        raise DividerError(f"{bench}: needs '.param cycles = N' with N of at least "
+        raise DividerError(f"{path}: needs '.param cycles = N' with N of at least "
                            f"{SETTLE_CYCLES + JUDGED_CYCLES + 2}")
+    if "mcml_refbias" in text:
+        if "\n.control\n" not in text:
+            raise DividerError(f"{path}: no .control section")
+        try:
+            settled = bench.fixture_ic(corner)
+        except bench.BenchError as e:
+            raise DividerError(str(e)) from None
+        text = text.replace("\n.control\n", "\n" + settled + ".control\n", 1)
     return text
 
 

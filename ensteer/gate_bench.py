@@ -6,7 +6,7 @@
 import re
 from pathlib import Path
 
-from ensteer import cells, characterise as ch, measure, ngspice
+from ensteer import bench, cells, characterise as ch, measure, ngspice
 from ensteer.bench import (OPTIONS, BenchError, level_at, levels, prbs7, pwl, pwl_text,
                            rate_search, subckt_ports)
 
@@ -110,6 +110,7 @@ class Cell:
         if self.mcml:
             d += f".include {(ROOT / 'benches/refbias.spice').resolve()}\n"
             d += "evddb vddb 0 vdd 0 1\nxbias vddb 0 vbn_f vbp_f mcml_refbias\n"
+            d += bench.fixture_ic(self.corner, "vbn_f", "vbp_f")
             # bias pin current probes
             d += "vprobe_vbn vbn_f vbn 0\nvprobe_vbp vbp_f vbp 0\n"
             nodes.update(VBN="vbn", VBP="vbp")

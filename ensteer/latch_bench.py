@@ -6,7 +6,7 @@
 from pathlib import Path
 
 from ensteer import characterise as ch
-from ensteer import latch, measure, ngspice
+from ensteer import bench, latch, measure, ngspice
 from ensteer.bench import (OPTIONS, BenchError, edge_delay, edges, level_at, levels,
                            netlist_ports, prbs7, simulate)
 
@@ -70,6 +70,7 @@ class Latch:
         if self.mcml:
             d += f".include {(ROOT / 'benches/refbias.spice').resolve()}\n"
             d += "evddb vddb 0 vdd 0 1\nxbias vddb 0 vbn vbp mcml_refbias\n"
+            d += bench.fixture_ic(self.corner)
         return d
 
     def copy(self, tag, shapes, load_pf, supply="vdd"):

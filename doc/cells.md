@@ -52,7 +52,11 @@ copy as `.ic` lines, so that its operating point converges without gmin stepping
 `tests/test_settled.py` holds this start to ngspice's own operating point at one point of the
 buffer, of the latch's constraint runs and of its clock arc. The characteriser runs every cell at
 every corner over one pool of ngspice runs, one run an edge of a pair with all its slews and
-loads, and the latch's setup and hold searches run beside its timing runs.
+loads, and the latch's setup and hold searches run beside its timing runs. The datasheets'
+benches and the divide-by-two bench start each transient from the fixture's own settled state,
+solved once a corner (`ensteer/bench.py`), since the fixture's two bounded amplifiers otherwise
+send every operating point into gmin stepping. `tests/test_fixture_state.py` holds that state to
+a second operating point of the fixture.
 
 Each edge's internal energy is what the supply gives beyond the static power of the states
 before and after it, less C x VDD^2 for the output it charges. The Liberty splits it evenly
