@@ -184,30 +184,29 @@ of the runs of 2026-12-19 and earlier on 2026-12-20 to the digits shown.
 
 ## CI time
 
-The table below gives the minutes of each step of `.ci/run` on a clean clone of commit d9a126b
-("One datasheet package, ensteer/sheets: ..."), with the shared folder beside it and an empty
-HOME, under `taskset -c 0,1` with no other job on those two cores, on 2026-12-21. Each figure is
-read off the timed line that each step of the Makefile prints. The plan's targets for this
-release are at most 8 min for characterisation, 3 min for the divider bench, 4 min for the
-datasheets and 30 min for the whole run. The datasheets took 4.27 min in this run, and they
-stand on `signoff/pending` with that figure. The other three targets are met.
+The table below gives the minutes of each step of `.ci/run` on a clean clone of commit f260e1e
+("Bench decks and the divider start from the fixture's settled state, ..."), with the shared
+folder beside it and an empty HOME, under `taskset -c 0,1` with no other job on those two cores,
+on 2026-12-21. Each figure is read off the timed line that each step of the Makefile prints. The
+plan's targets for this release are at most 8 min for characterisation, 3 min for the divider
+bench, 4 min for the datasheets and 30 min for the whole run, and all four are met.
 
 | step | minutes |
 |---|---|
 | install (`pip install -r requirements.txt`, Debian `make` already present) | 0.03 |
-| layouts (`make gds`, five cells) | 0.25 |
+| layouts (`make gds`, five cells) | 0.23 |
 | LEF | 0.03 |
 | extraction (`signoff extract`, the library's cells and the four kit cells) | 0.08 |
-| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 48 constraint steps of 6 runs) | 4.40 |
-| Liberty, Verilog and CDL | 0.03 |
+| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 48 constraint steps of 6 runs) | 4.98 |
+| Liberty, Verilog and CDL | 0.05 |
 | path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 1.22 |
-| divider bench (`make divider`, 6 searches of 7 runs over one pool of 2 workers) | 1.87 |
-| routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.10 |
-| unit tests (`pytest`, 576 tests, with the kit's LVS on three cells and the energy decks) | 4.65 |
-| own net check on the linked and the routed block | 0.03 |
-| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 6.50 |
-| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 4.27 |
-| whole `.ci/run` (`make test` 24.45 of it) | 24.48 |
+| divider bench (`make divider`, 6 searches of 7 runs over one pool of 2 workers) | 1.77 |
+| routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.35 |
+| unit tests (`pytest`, 579 tests, with the kit's LVS on three cells and the energy decks) | 3.62 |
+| own net check on the linked and the routed block | 0.02 |
+| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 6.98 |
+| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 3.43 |
+| whole `.ci/run` (`make test` 23.77 of it) | 23.80 |
 
 The own DRC decks are not built yet, and the studies run outside CI.
 
