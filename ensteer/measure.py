@@ -59,6 +59,21 @@ def crossing(t, v, level, rising, after=0.0):
     raise MeasureError(f"no {edge} crossing of {level:.6g} V after {after:.6g} s")
 
 
+def last_crossing(t, v, level, rising, after=0.0):
+    """Last time after `after` at which v crosses `level` going up (rising) or down."""
+    found = None
+    for k in range(1, len(t)):
+        a, b = v[k - 1], v[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            tc = t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a)
+            if tc >= after:
+                found = tc
+    if found is None:
+        edge = "rising" if rising else "falling"
+        raise MeasureError(f"no {edge} crossing of {level:.6g} V after {after:.6g} s")
+    return found
+
+
 def share(lo, hi, pct):
     """The voltage `pct` percent of the way from a pin's 0 level to its 1 level."""
     if not hi > lo:

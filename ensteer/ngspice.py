@@ -155,6 +155,20 @@ def copy_state(nodes, source, target, vdd="vdd"):
     return got
 
 
+def included(header):
+    """Resolved paths that a header file .include's."""
+    try:
+        text = Path(header).read_text()
+    except OSError as e:
+        raise SpiceError(f"cannot read header {header}: {e}") from None
+    paths = set()
+    for ln in text.splitlines():
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() == ".include":
+            paths.add(Path(w[1].strip("'\"")).resolve())
+    return paths
+
+
 def ic_lines(state):
     """`.ic` lines of a settled state, one node a line."""
     return "".join(f".ic v({n}) = {v:.9g}\n" for n, v in sorted(state.items()))

@@ -205,7 +205,7 @@ def measure(cell, state_args, netlist_path, header_path, workdir):
     (workdir / "probed.spice").write_text(sub)
 
     # Fixture and levels come with signoff's header where [spice] include names them
-    header = _included(header_path)
+    header = ngspice.included(header_path)
     extra = [ROOT / f for f in ("benches/refbias.spice", "benches/levels.spice")
              if (ROOT / f).resolve() not in header]
     out = ngspice.run(deck(cell, ports, states, probes, header_path,
@@ -214,20 +214,6 @@ def measure(cell, state_args, netlist_path, header_path, workdir):
     if len(vals) != len(states):
         raise RatioError(f"{len(vals)} ratios printed for {len(states)} states")
     return vals
-
-
-def _included(header_path):
-    """Resolved paths that a header file .include's."""
-    try:
-        text = Path(header_path).read_text()
-    except OSError as e:
-        raise RatioError(f"cannot read header {header_path}: {e}") from e
-    paths = set()
-    for ln in text.splitlines():
-        w = ln.split()
-        if len(w) >= 2 and w[0].lower() == ".include":
-            paths.add(Path(w[1].strip("'\"")).resolve())
-    return paths
 
 
 def main(argv=None):
