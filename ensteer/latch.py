@@ -26,17 +26,24 @@ BIAS = ("VBN", "VBP")
 # The D pair's arcs as the characteriser takes a combinational pair's, CLK at 1
 DESC = {"pairs": [DATA, CLOCK], "side_states": {"D": {"CLK": 1}}, "outputs": OUTS, "bias": BIAS}
 
-# Constraints: a 3 x 3 grid of D and CLK slews, each search a bisection of at most 6 steps
-# after its two bracket runs, every search of a step in one deck
+# Constraints: a 3 x 3 grid of D and CLK slews, each search a bisection of 6 steps after its
+# two bracket runs down to a last interval of 2.5 ps, every search of a step in one deck
 CONSTRAINT_SLEWS_NS = [0.03, 0.1, 0.3]
 CONSTRAINT_LOAD_PF = ch.LOADS_PF[0]   # the lightest load: the latch at its fastest
-BISECT_STEPS = 6
 DECKS = 6               # constraint decks a bisection step, three searches each
-SETUP_BRACKET_PS = (-40.0, 120.0)
+BISECT_STEPS    = 6
+STEP_PS         = 2.5
 HOLD_BRACKET_PS = (-120.0, 40.0)
+# Each setup search's bracket is computed from the latch's own figures (setup_top). A bracket
+# that misses its boundary moves by its width, one run more, inside these limits: the upper
+# one keeps the slowest D ramp after the run's start.
+SETUP_LIMITS_PS = (-40.0, 340.0)
 EDGE_S = 0.6e-9         # the closing edge's 50 % point
 AFTER_S = 0.7e-9        # run time after the closing edge
 SETTLED_SHARE = 0.8     # |Q - Q_N| over the swing that counts as a settled output
+# A setup passes only where D to Q is at most this share longer than with CLK held open, so
+# that the D to Q arc still holds there. A run that only just captures resolves late.
+PUSHOUT_SHARE = 0.1
 # A held output may move by half its swing in signoff's hold check; the characteriser allows
 # 40 %, so that its bisection's 2.5 ps step and the two decks' differences stay inside it.
 HOLD_MOVE_SHARE = 0.4
@@ -169,10 +176,12 @@ def searches(kind):
             for sc in CONSTRAINT_SLEWS_NS]
 
 
-def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None, nodes=None):
+def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None, nodes=None,
+                    held=False):
     """One copy of the latch a search (those `picked`, or all), each with D moved at its
     offset from the closing edge: before it by the setup, after it by the hold. With the
-    static run's `nodes`, each copy starts from its settled transparent state."""
+    static run's `nodes`, each copy starts from its settled transparent state. With `held`,
+    CLK stays at 1 and never closes."""
     vdd = corner["vdd"]
     lo, hi = bench.levels(vdd)
     d = f"* {kind} {CELL}\n" + ch._header(corner, netlist)
@@ -187,8 +196,10 @@ def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None, nodes
         ddur = sd * 1e-9 / ch.RAMP_SHARE
         t_d = EDGE_S - off * 1e-12 if kind == "setup" else EDGE_S + off * 1e-12
         a0, a1 = (lo, hi) if edge == "rise" else (hi, lo)
-        for src, node, shape in (("vclk", "clk", ch.ramp(EDGE_S - cdur / 2, cdur, hi, lo)),
-                                 ("vclk_n", "clk_n", ch.ramp(EDGE_S - cdur / 2, cdur, lo, hi)),
+        c1 = hi if held else lo
+        for src, node, shape in (("vclk", "clk", ch.ramp(EDGE_S - cdur / 2, cdur, hi, c1)),
+                                 ("vclk_n", "clk_n", ch.ramp(EDGE_S - cdur / 2, cdur, lo,
+                                                             hi + lo - c1)),
                                  ("vd", "d", ch.ramp(t_d - ddur / 2, ddur, a0, a1)),
                                  ("vd_n", "d_n", ch.ramp(t_d - ddur / 2, ddur, a1, a0))):
             d += f"{src}_{tag} {node}_{tag} 0 pwl({shape.strip('[] ')})\n"
@@ -205,15 +216,38 @@ def constraint_deck(ports, corner, netlist, kind, offsets_ps, picked=None, nodes
     return d
 
 
-def judge(t, q, qn, kind, edge, swing):
-    """A search's run passes when the latch holds what it should at the end, settled, and for
-    hold when neither output moves from its held level by HOLD_MOVE_SHARE of the swing or
-    more after the closing edge."""
+def pushout(t, waves, edge, reference):
+    """The greatest D to Q over its reference among the outputs of `reference`, (D's 50 %
+    time, the start of D's ramp, {output: (threshold in V, D to Q with CLK held open in s)});
+    each output's D to Q runs to its last crossing of the threshold in its own direction
+    after the ramp starts."""
+    t_d, start, outputs = reference
+    worst = -math.inf
+    for o, (threshold, held) in outputs.items():
+        rising = (edge == "rise") == (OUTS[o] > 0)
+        try:
+            t_o = measure.last_crossing(t, waves[o], threshold, rising, start)
+        except measure.MeasureError as e:
+            raise LatchError(f"D to {o}: {e}") from None
+        worst = max(worst, (t_o - t_d) / held)
+    return worst
+
+
+def judge(t, q, qn, kind, edge, swing, reference=None):
+    """A search's run passes when the latch holds what it should at the end, settled. For
+    setup, D to Q must also be at most PUSHOUT_SHARE longer than its `reference` (see
+    pushout), which setup needs. For hold, neither output may move from its held level by
+    HOLD_MOVE_SHARE of the swing or more after the closing edge."""
+    if kind == "setup" and reference is None:
+        raise LatchError("a setup run is judged against D to Q with CLK held open, and none "
+                         "was given")
     new_q = 1 if edge == "rise" else 0
     want = new_q if kind == "setup" else 1 - new_q
     diff = [(a - b) * (1 if want else -1) for a, b in zip(q, qn)]
     if diff[-1] < SETTLED_SHARE * swing:
         return False
+    if kind == "setup":
+        return pushout(t, {"Q": q, "Q_N": qn}, edge, reference) <= 1 + PUSHOUT_SHARE
     if kind == "hold":
         k0 = next((k for k, x in enumerate(t) if x >= EDGE_S), None)
         if k0 is None:
@@ -225,14 +259,20 @@ def judge(t, q, qn, kind, edge, swing):
 
 
 def bisect(run, bracket, n, steps=BISECT_STEPS):
-    """[(failing, passing offset)] of n searches after the two bracket runs and `steps`
-    halvings; run(offsets) gives a pass flag per search."""
+    """[(failing, passing offset)] of n searches after the two runs of one fixed bracket and
+    `steps` halvings; run(offsets) gives a pass flag per search."""
     lo, hi = [bracket[0]] * n, [bracket[1]] * n
     ok_hi, ok_lo = run(hi), run(lo)
     bad = [k for k in range(n) if not ok_hi[k] or ok_lo[k]]
     if bad:
         raise LatchError(f"the bracket {bracket} ps does not hold {len(bad)} of {n} "
                          f"boundaries (the first is search {bad[0]})")
+    return halve(run, list(zip(lo, hi)), steps)
+
+
+def halve(run, intervals, steps=BISECT_STEPS):
+    """The (failing, passing) intervals after `steps` halvings of each."""
+    lo, hi = [a for a, _ in intervals], [b for _, b in intervals]
     for _ in range(steps):
         mid = [(a + b) / 2 for a, b in zip(lo, hi)]
         ok = run(mid)
@@ -241,15 +281,99 @@ def bisect(run, bracket, n, steps=BISECT_STEPS):
     return list(zip(lo, hi))
 
 
-def constraints(ports, corner, netlist, work, jobs=1, nodes=None, pool=None):
-    """({kind: {D edge: 3 x 3 rows, D slew by CLK slew, in ns}}, bisection steps). Each entry
+def walk(run, start, step, limits):
+    """[(failing, passing offset)] of searches that start from the intervals (p - step, p)
+    about the figures `start` and move by `step` until each interval's lower end fails and
+    its upper end passes, inside `limits`; run(offsets) gives a pass flag per search."""
+    n = len(start)
+    lo, hi = [p - step for p in start], list(start)
+    ok_lo, ok_hi = run(lo), run(hi)
+    while True:
+        up = [k for k in range(n) if not ok_hi[k]]
+        down = [k for k in range(n) if ok_lo[k] and ok_hi[k]]
+        if not up and not down:
+            return list(zip(lo, hi))
+        for k in up:
+            lo[k], hi[k] = hi[k], hi[k] + step
+        for k in down:
+            lo[k], hi[k] = lo[k] - step, lo[k]
+        outside = [k for k in up + down if lo[k] < limits[0] or hi[k] > limits[1]]
+        if outside:
+            raise LatchError(f"search {outside[0]} leaves the limits {limits} ps")
+        offsets = [lo[k] if k in down else hi[k] for k in range(n)]
+        ok = run(offsets)
+        for k in up:
+            ok_lo[k], ok_hi[k] = False, ok[k]
+        for k in down:
+            ok_lo[k], ok_hi[k] = ok[k], True
+
+
+def setup_top(held, clock_slew_ns):
+    """The top of a setup search's bracket in ps, on the STEP_PS grid: the later output's D to
+    Q with CLK held open, plus 0.6 of the closing ramp's first half, plus 20 ps. This held
+    every search's boundary at the three corners in its first run; one that misses moves."""
+    half_ramp_ps = clock_slew_ns * 1e3 / ch.RAMP_SHARE / 2
+    top = max(held.values()) * 1e12 + 0.6 * half_ramp_ps + 20.0
+    return math.ceil(top / STEP_PS) * STEP_PS
+
+
+def held_delays(ports, corner, netlist, work, nodes, thresholds, ex):
+    """{(D edge, D slew): {output: D to Q in s}} with CLK held open, D moving at EDGE_S, each
+    output timed to its last crossing of thresholds[(D edge, output)]. Each copy runs in a
+    deck of its own, as the D arcs do, since copies that switch together on one fixture slow
+    each other by a few tenths of a picosecond."""
+    kinds = searches("setup")
+    picked = [k for k, (_, _, sc) in enumerate(kinds) if sc == CONSTRAINT_SLEWS_NS[0]]
+
+    def one(k):
+        edge, sd, _ = kinds[k]
+        folder = Path(work) / f"held_{k}"
+        ngspice.run(constraint_deck(ports, corner, netlist, "setup", [0.0] * len(kinds), [k],
+                                    nodes, held=True), folder, "held.sp")
+        w = measure.read_wrdata(folder / "constraints.txt", [f"q{k}", f"qn{k}"])
+        got = {}
+        for o, col in (("Q", f"q{k}"), ("Q_N", f"qn{k}")):
+            rising = (edge == "rise") == (OUTS[o] > 0)
+            start = EDGE_S - sd * 1e-9 / ch.RAMP_SHARE / 2
+            got[o] = measure.last_crossing(w["t"], w[col], thresholds[(edge, o)], rising,
+                                           start) - EDGE_S
+        return (edge, sd), got
+
+    return dict(f.result() for f in [ex.submit(one, k) for k in picked])
+
+
+def output_thresholds(levels):
+    """{(D edge, output): OUTPUT_THRESHOLD_PCT of the output's transparent levels}."""
+    return {(edge, o): measure.share(*sorted((levels["t0"][o], levels["t1"][o])),
+                                     ch.OUTPUT_THRESHOLD_PCT)
+            for edge in ("rise", "fall") for o in OUTS}
+
+
+def constraints(ports, corner, netlist, work, levels, jobs=1, nodes=None, pool=None):
+    """({kind: {D edge: 3 x 3 rows, D slew by CLK slew, in ns}}, steps run). Each entry
     is the passing end of its search's last interval. A step's searches are shared out over
-    DECKS decks that run side by side, and the setup and hold searches run at once."""
+    DECKS decks that run side by side, and the setup and hold searches run at once. Setup
+    runs are judged against one run of D to Q with CLK held open, from the transparent
+    `levels` of the static run."""
     lo, hi = bench.levels(corner["vdd"])
+    thresholds = output_thresholds(levels)
 
     def one_kind(kind, bracket, ex):
         kinds = searches(kind)
         count = [0]
+        held = {}
+        if kind == "setup":
+            count[0] += 1
+            held = held_delays(ports, corner, netlist, work, nodes, thresholds, ex)
+
+        def reference(k, offset):
+            edge, sd, _ = kinds[k]
+            if kind != "setup":
+                return None
+            t_d = EDGE_S - offset * 1e-12
+            return (t_d, t_d - sd * 1e-9 / ch.RAMP_SHARE / 2,
+                    {o: (thresholds[(edge, o)], held[(edge, sd)][o]) for o in OUTS})
+
         # A fixed share of the searches a deck, whatever the worker count: ngspice's time
         # steps follow every copy in a deck, so a share that followed the workers moved a
         # boundary by one bisection step between a 2-core and a 4-core build.
@@ -261,7 +385,8 @@ def constraints(ports, corner, netlist, work, jobs=1, nodes=None, pool=None):
                         folder, f"{kind}.sp")
             names = [f"{o}{k}" for k in parts[j] for o in ("q", "qn")]
             w = measure.read_wrdata(folder / "constraints.txt", names)
-            return {k: judge(w["t"], w[f"q{k}"], w[f"qn{k}"], kind, kinds[k][0], hi - lo)
+            return {k: judge(w["t"], w[f"q{k}"], w[f"qn{k}"], kind, kinds[k][0], hi - lo,
+                             reference(k, offsets[k]))
                     for k in parts[j]}
 
         def run(offsets):
@@ -271,7 +396,12 @@ def constraints(ports, corner, netlist, work, jobs=1, nodes=None, pool=None):
                 got.update(f.result())
             return [got[k] for k in range(len(kinds))]
 
-        found = bisect(run, bracket, len(kinds))
+        if kind == "setup":
+            tops = [setup_top(held[(edge, sd)], sc) for edge, sd, sc in kinds]
+            width = STEP_PS * 2 ** BISECT_STEPS
+            found = halve(run, walk(run, tops, width, SETUP_LIMITS_PS))
+        else:
+            found = bisect(run, bracket, len(kinds))
         table = {edge: [[found[kinds.index((edge, sd, sc))][1] / 1000
                          for sc in CONSTRAINT_SLEWS_NS] for sd in CONSTRAINT_SLEWS_NS]
                  for edge in ("rise", "fall")}
@@ -279,7 +409,7 @@ def constraints(ports, corner, netlist, work, jobs=1, nodes=None, pool=None):
 
     with ch._pool(pool, jobs) as ex, ThreadPoolExecutor(max_workers=2) as lead:
         started = {kind: lead.submit(one_kind, kind, bracket, ex)
-                   for kind, bracket in (("setup", SETUP_BRACKET_PS), ("hold", HOLD_BRACKET_PS))}
+                   for kind, bracket in (("setup", SETUP_LIMITS_PS), ("hold", HOLD_BRACKET_PS))}
         done = {kind: f.result() for kind, f in started.items()}
     return {kind: got[0] for kind, got in done.items()}, sum(got[1] for got in done.values())
 
@@ -342,11 +472,12 @@ def characterise(corner_name, outdir, jobs=1, netlist=None, pool=None):
     jobs_list = ["d_rise", "d_fall", "clk"]
     print(f"characterise {CELL} {corner_name}: 1 static run, {len(jobs_list)} timing runs of "
           f"{len(ch.SLEWS_NS) * len(ch.LOADS_PF)} transients each, and "
-          f"{2 * (BISECT_STEPS + 2)} constraint steps of {DECKS} runs", flush=True)
+          f"at least {2 * (BISECT_STEPS + 2) + 1} constraint steps of {DECKS} runs, one more "
+          "for each setup bracket that moves", flush=True)
     with ch._pool(pool, jobs) as ex:
         timing = [ex.submit(one, kind) for kind in jobs_list]
-        cons, cons_runs = constraints(ports, corner, netlist, work / "constraints", jobs,
-                                      nodes, ex)
+        cons, cons_runs = constraints(ports, corner, netlist, work / "constraints", levels,
+                                      jobs, nodes, ex)
         results = [f.result() for f in timing]
     shape = lambda: [[None] * len(ch.LOADS_PF) for _ in ch.SLEWS_NS]
     tabs = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",

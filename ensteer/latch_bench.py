@@ -35,10 +35,10 @@ READ_SHARE = 0.95
 # Constraint bench: one point of the Liberty's grid, the lightest load
 CONSTRAINT_SLEW_NS = latch.CONSTRAINT_SLEWS_NS[0]
 CONSTRAINT_LOAD_PF = latch.CONSTRAINT_LOAD_PF
-# Brackets of the searches in ps, (setup, hold): the MCML latch's are its characteriser's;
-# the kit latch's setup passes 120 ps at the slow corners, so its brackets are twice as wide,
-# and its last interval 5 ps.
-BRACKETS_PS = {MCML: (latch.SETUP_BRACKET_PS, latch.HOLD_BRACKET_PS),
+# Brackets of the searches in ps, (setup, hold). The MCML latch's searches walk from its
+# characterisation's figures on its grid, inside the characteriser's limits. The kit latch's
+# are bisected in as many steps over brackets twice as wide, to a last interval of 5 ps.
+BRACKETS_PS = {MCML: (latch.SETUP_LIMITS_PS, latch.HOLD_BRACKET_PS),
                KIT:  ((-80.0, 240.0), (-240.0, 80.0))}
 
 
@@ -158,12 +158,12 @@ def delays(cell, work, thresholds, slew_ns=SLEW_NS, load_pf=LOAD_PF):
 # The constraint bench
 
 def constraint_deck(cell, kind, offsets_ps, slew_ns=CONSTRAINT_SLEW_NS,
-                    load_pf=CONSTRAINT_LOAD_PF):
+                    load_pf=CONSTRAINT_LOAD_PF, held=False):
     """One copy for D rising and one for D falling, each moved at its offset from the closing
-    edge of CLK: before it by the setup, after it by the hold."""
+    edge of CLK: before it by the setup, after it by the hold. With `held`, CLK stays at 1."""
     ramp = slew_ns * 1e-9 / ch.RAMP_SHARE
     d = cell.head(f"{kind} {cell.name}")
-    clock = edges(1, [(latch.EDGE_S, 0)], ramp)
+    clock = [(0.0, 1), (latch.EDGE_S, 1)] if held else edges(1, [(latch.EDGE_S, 0)], ramp)
     vec, names = [], []
     for (edge, first), off in zip((("rise", 0), ("fall", 1)), offsets_ps):
         t_d = latch.EDGE_S - off * 1e-12 if kind == "setup" else latch.EDGE_S + off * 1e-12
@@ -177,41 +177,45 @@ def constraint_deck(cell, kind, offsets_ps, slew_ns=CONSTRAINT_SLEW_NS,
     return d, names
 
 
-def walk(run, start, step, bracket):
-    """[(failing, passing offset)] of searches that start from the intervals (p - step, p)
-    about the figures `start` and move by `step` until each interval's lower end fails and
-    its upper end passes, inside `bracket`; run(offsets) gives a pass flag per search."""
-    n = len(start)
-    lo, hi = [p - step for p in start], list(start)
-    ok_lo, ok_hi = run(lo), run(hi)
-    while True:
-        up = [k for k in range(n) if not ok_hi[k]]
-        down = [k for k in range(n) if ok_lo[k] and ok_hi[k]]
-        if not up and not down:
-            return list(zip(lo, hi))
-        for k in up:
-            lo[k], hi[k] = hi[k], hi[k] + step
-        for k in down:
-            lo[k], hi[k] = lo[k] - step, lo[k]
-        outside = [k for k in up + down if lo[k] < bracket[0] or hi[k] > bracket[1]]
-        if outside:
-            raise BenchError(f"search {outside[0]} leaves the bracket {bracket} ps")
-        offsets = [lo[k] if k in down else hi[k] for k in range(n)]
-        ok = run(offsets)
-        for k in up:
-            ok_lo[k], ok_hi[k] = False, ok[k]
-        for k in down:
-            ok_lo[k], ok_hi[k] = ok[k], True
+def held_open(cell, work, out_pct):
+    """{D edge: {output: (threshold in V, D to Q in s)}} with CLK held at 1 and D moving at
+    latch.EDGE_S, each output's threshold out_pct of its levels before D moves and at the
+    run's end, its D to Q taken to the last crossing of that threshold."""
+    deck, names = constraint_deck(cell, "setup", [0.0, 0.0], held=True)
+    w = simulate(deck, work, "setup", names)
+    ramp = CONSTRAINT_SLEW_NS * 1e-9 / ch.RAMP_SHARE
+    t, start = w["t"], latch.EDGE_S - ramp / 2
+    got = {}
+    for edge in ("rise", "fall"):
+        got[edge] = {}
+        for o in cell.outs:
+            wave = w[f"{o.lower()}_{edge}"]
+            rising = (edge == "rise") == (latch.OUTS[o] > 0)
+            ends = (level_at(t, wave, start), wave[-1])
+            if (ends[1] > ends[0]) != rising or abs(ends[1] - ends[0]) < bench.MIN_MOVE_V:
+                raise BenchError(f"{cell.name}: {o} does not follow D {edge} with CLK held "
+                                 f"open ({ends[0]:.3f} V to {ends[1]:.3f} V)")
+            threshold = measure.share(*sorted(ends), out_pct)
+            try:
+                t_o = measure.last_crossing(t, wave, threshold, rising, start)
+            except measure.MeasureError as e:
+                raise BenchError(f"{cell.name}: {e}") from None
+            got[edge][o] = (threshold, t_o - latch.EDGE_S)
+    return got
 
 
-def constraints(cell, work, start=None):
+def constraints(cell, work, out_pct, start=None):
     """{("setup" or "hold", "rise" or "fall"): constraint in s, the passing end of its last
-    interval}, by latch.judge and latch.bisect; and the ngspice run count. With `start`, the
-    figures {(kind, edge): s} of an earlier search on the same grid, each search walks from
-    the last interval about its figure instead of bisecting the whole bracket."""
-    got, count = {}, [0]
+    interval}, by latch.judge; and the ngspice run count. Setup runs are judged against one
+    run with CLK held open, D to Q timed to out_pct of each output's swing. The kit latch's
+    searches bisect their brackets. The MCML latch's walk from `start`, the figures
+    {(kind, edge): s} of its characterisation on the same grid, from the last interval about
+    each figure."""
+    got, count = {}, [1]
     if cell.name not in BRACKETS_PS:
         raise BenchError(f"no constraint brackets for {cell.name}")
+    held = held_open(cell, Path(work) / "held", out_pct)
+    ramp = CONSTRAINT_SLEW_NS * 1e-9 / ch.RAMP_SHARE
     for kind, bracket in zip(("setup", "hold"), BRACKETS_PS[cell.name]):
         def run(offsets, kind=kind):
             count[0] += 1
@@ -219,19 +223,27 @@ def constraints(cell, work, start=None):
             deck, names = constraint_deck(cell, kind, offsets)
             w = simulate(deck, folder, kind, names)
             ok = []
-            for edge in ("rise", "fall"):
+            for edge, offset in zip(("rise", "fall"), offsets):
                 q = w[f"q_{edge}"]
                 qn = w.get(f"q_n_{edge}") or [cell.vdd - x for x in q]
-                ok.append(latch.judge(w["t"], q, qn, kind, edge, cell.swing))
+                t_d = latch.EDGE_S - offset * 1e-12
+                reference = (t_d, t_d - ramp / 2, held[edge]) if kind == "setup" else None
+                try:
+                    ok.append(latch.judge(w["t"], q, qn, kind, edge, cell.swing, reference))
+                except latch.LatchError as e:
+                    raise BenchError(f"{cell.name} {kind}: {e}") from None
             return ok
-        step = (bracket[1] - bracket[0]) / 2 ** latch.BISECT_STEPS
         try:
-            if start is None:
-                found = latch.bisect(run, bracket, 2)
-            else:
+            if cell.mcml:
+                if start is None:
+                    raise BenchError("the MCML latch's searches start from its "
+                                     "characterisation's figures, and none were given")
+                step = latch.STEP_PS
                 grid = [bracket[0] + round((start[(kind, e)] * 1e12 - bracket[0]) / step) * step
                         for e in ("rise", "fall")]
-                found = walk(run, grid, step, bracket)
+                found = latch.walk(run, grid, step, bracket)
+            else:
+                found = latch.bisect(run, bracket, 2)
         except (latch.LatchError, BenchError) as e:
             raise BenchError(f"{cell.name} {kind}: {e}") from None
         for edge, (_, passing) in zip(("rise", "fall"), found):

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -153,6 +154,17 @@ def copy_state(nodes, source, target, vdd="vdd"):
     if not any(n.startswith(t_inst + ".") for n in got):
         raise SpiceError(f"the settled state has no node of copy {s_inst}")
     return got
+
+
+def command_environment(tool, names):
+    """The values of SIGNOFF_NAME for each of `names` that signoff gives a command bench, or
+    None after saying on stderr which one is missing."""
+    try:
+        return [os.environ[f"SIGNOFF_{n}"] for n in names]
+    except KeyError as e:
+        print(f"{tool}: {e.args[0]} is not set (run as a signoff command bench)",
+              file=sys.stderr)
+        return None
 
 
 def included(header):

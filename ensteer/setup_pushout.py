@@ -4,7 +4,6 @@
 """D to Q of the MCML latch with D at its Liberty's setup, over D to Q with D well ahead."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -41,26 +40,36 @@ def liberty_setup(path, corner):
 
 
 def copies(setup):
-    """(tag, D edge, D's offset before the closing edge in s) of the four copies."""
+    """(tag, D edge, D's offset before the closing edge in s) of the four moving copies."""
     return [(f"{e}_{where}", e, setup[e] if where == "setup" else AHEAD_NS * 1e-9)
             for e in ("rise", "fall") for where in ("setup", "ahead")]
 
 
+# Two more copies stay transparent with D at 0 and at 1, whose levels are the outputs'
+# levels as the Liberty's delays take them.
+STATIC = {"open0": 0, "open1": 1}
+
+
 def deck(ports, setup, vdd, header, netlist, extra):
-    """Four copies of the latch on one fixture, each transparent from the start, D moving
-    once before CLK closes at EDGE_NS."""
+    """The four moving copies, each transparent from the start with D moving once before CLK
+    closes at EDGE_NS, and the two static ones, all on one fixture."""
     lo, hi = bench.levels(vdd)
     ramp = SLEW_NS * 1e-9 / ch.RAMP_SHARE
     edge = EDGE_NS * 1e-9
     lines = [f"* setup pushout of {CELL}", f".include {header}", f".include {netlist}"]
     lines += [f".include {f}" for f in extra]
     lines += ["vvdd vdd 0 {vdd}", "evddb vddb 0 vdd 0 1", "xbias vddb 0 vbn vbp mcml_refbias"]
+    moving = [(tag, e, edge - offset) for tag, e, offset in copies(setup)]
+    still = [(tag, "rise" if level else "fall", None) for tag, level in STATIC.items()]
     vectors = []
-    for tag, e, offset in copies(setup):
-        t_d = edge - offset
+    for tag, e, t_d in moving + still:
         d0, d1 = (lo, hi) if e == "rise" else (hi, lo)
-        shapes = {"clk": (hi, lo, edge), "clk_n": (lo, hi, edge),
-                  "d": (d0, d1, t_d), "d_n": (d1, d0, t_d)}
+        if t_d is None:
+            d0, t_d, c1 = d1, edge, hi
+        else:
+            c1 = lo
+        shapes = {"clk": (hi, c1, edge), "clk_n": (lo, hi + lo - c1, edge),
+                  "d": (d0, d1, t_d), "d_n": (hi + lo - d0, hi + lo - d1, t_d)}
         nodes = {"VDD": "vdd", "VSS": "0", "VBN": "vbn", "VBP": "vbp"}
         for pin, (a, b, at) in shapes.items():
             node = f"{pin}_{tag}"
@@ -78,23 +87,21 @@ def deck(ports, setup, vdd, header, netlist, extra):
         vectors += [f"v(d_{tag})"] + [f"v({o.lower()}_{tag})" for o in OUTPUTS]
     stop = (EDGE_NS + AFTER_NS) * 1e-9
     lines += [bench.OPTIONS, ".control", "set wr_singlescale",
-              f"tran 1p {stop:.6g} 0 1p", f"wrdata pushout.txt {' '.join(vectors)}",
+              f"tran 2p {stop:.6g} 0 2p", f"wrdata pushout.txt {' '.join(vectors)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def columns(setup):
-    return [f"{n}_{tag}" for tag, *_ in copies(setup) for n in ["d"] + [o.lower() for o in OUTPUTS]]
+    tags = [tag for tag, *_ in copies(setup)] + list(STATIC)
+    return [f"{n}_{tag}" for tag in tags for n in ["d"] + [o.lower() for o in OUTPUTS]]
 
 
 def figures(w, setup, vdd, out_pct):
-    """{(D edge, output): (D to Q at the setup, D to Q well ahead)} in s. An output's levels
-    are the well-ahead copy's before D moves and before CLK closes; each delay runs from D's
-    50 % to the last crossing of out_pct of those levels, and the setup copy must end on the
-    new value's side."""
+    """{(D edge, output): (D to Q at the setup, D to Q well ahead)} in s. Each delay runs
+    from D's 50 % to the last crossing of out_pct of the output's levels in the two static
+    copies, and the setup copy must end on the new value's side."""
     lo, hi = bench.levels(vdd)
-    ramp = SLEW_NS * 1e-9 / ch.RAMP_SHARE
-    edge = EDGE_NS * 1e-9
     t = w["t"]
     got = {}
     for e in ("rise", "fall"):
@@ -102,12 +109,11 @@ def figures(w, setup, vdd, out_pct):
         for o, sense in OUTPUTS.items():
             col = o.lower()
             rising = (e == "rise") == (sense > 0)
-            t_move = edge - AHEAD_NS * 1e-9 - ramp
-            before = bench.level_at(t, w[f"{col}_{ahead}"], t_move)
-            after = bench.level_at(t, w[f"{col}_{ahead}"], edge - ramp)
+            zero, one = (w[f"{col}_{tag}"][-1] for tag in STATIC)
+            before, after = (zero, one) if e == "rise" else (one, zero)
             if (after > before) != rising or abs(after - before) < bench.MIN_MOVE_V:
-                raise PushoutError(f"{o} does not follow D {e} with D well ahead "
-                                   f"({before:.3f} V to {after:.3f} V)")
+                raise PushoutError(f"{o} does not follow D in the static copies "
+                                   f"({before:.3f} V before D {e}, {after:.3f} V after)")
             threshold = measure.share(*sorted((before, after)), out_pct)
             end = w[f"{col}_{at}"][-1]
             if (end > threshold) != rising:
@@ -116,7 +122,8 @@ def figures(w, setup, vdd, out_pct):
             delays = []
             for tag in (at, ahead):
                 d_in = measure.crossing(t, w[f"d_{tag}"], measure.share(lo, hi, 50), e == "rise")
-                delays.append(measure.last_crossing(t, w[f"{col}_{tag}"], threshold, rising, d_in) - d_in)
+                delays.append(measure.last_crossing(t, w[f"{col}_{tag}"], threshold, rising,
+                                                    d_in) - d_in)
             got[(e, o)] = tuple(delays)
     return got
 
@@ -149,19 +156,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--liberty", help="this Liberty instead of " + LIBERTY)
     a = ap.parse_args(argv)
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as e:
-        print(f"setup_pushout: {e.args[0]} is not set (run as a signoff command bench)",
-              file=sys.stderr)
+    env = ngspice.command_environment("setup_pushout",
+                                      ("CORNER", "VDD", "NETLIST", "HEADER", "DIR"))
+    if env is None:
         return 2
+    corner, vdd, netlist, header, workdir = env
     try:
-        rows = run(corner, vdd, netlist, header, workdir, a.liberty)
-    except (PushoutError, ngspice.SpiceError, bench.BenchError) as e:
+        rows = run(corner, float(vdd), netlist, header, workdir, a.liberty)
+    except (PushoutError, ngspice.SpiceError, bench.BenchError, ValueError) as e:
         print(f"setup_pushout: {e}", file=sys.stderr)
         return 1
     for e, o, setup, at, ahead, ratio in rows:

@@ -6,7 +6,6 @@
 # with 0 V sources. With parasitics = "rc" a net N reaches devices through pieces N__*.
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -223,14 +222,10 @@ def main(argv=None):
     ap.add_argument("--state", action="append", default=[],
                     help="inputs and the output whose branch is ON, e.g. A=1,A_N=0:Y_N")
     a = ap.parse_args(argv)
-    try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as e:
-        print(f"swing_ratio: {e.args[0]} is not set (run as a signoff command bench)",
-              file=sys.stderr)
+    env = ngspice.command_environment("swing_ratio", ("NETLIST", "HEADER", "DIR"))
+    if env is None:
         return 2
+    netlist, header, workdir = env
     try:
         vals = measure(a.cell, a.state, netlist, header, workdir)
     except (RatioError, ngspice.SpiceError) as e:

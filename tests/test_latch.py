@@ -14,11 +14,17 @@ EDGE = latch.EDGE_S
 T = [k * 10e-12 for k in range(151)]
 
 
-def levels(q_after_edge, glitch=False):
-    """Q and Q_N: Q at 0 before the edge, then q_after_edge; a glitch crosses over for 50 ps."""
+MIDDLE = 0.75 + SWING / 2
+# A step at a sample crosses mid swing 5 ps before it, so D lies 105 ps ahead of the edge
+# for a D to Q of 100 ps.
+AHEAD = EDGE - 105e-12
+
+
+def levels(q_after_edge, glitch=False, at=EDGE):
+    """Q and Q_N: Q at 0 before `at`, then q_after_edge; a glitch crosses over for 50 ps."""
     q, qn = [], []
     for t in T:
-        v = 0 if t < EDGE else q_after_edge
+        v = 0 if t < at else q_after_edge
         if glitch and EDGE + 100e-12 <= t < EDGE + 150e-12:
             v = 1 - v
         q.append(0.75 + SWING * v)
@@ -26,10 +32,45 @@ def levels(q_after_edge, glitch=False):
     return q, qn
 
 
+def reference(t_d, held_ps):
+    """D at t_d, D to Q and to Q_N with CLK held open held_ps, thresholds at mid swing."""
+    return (t_d, t_d - 25e-12, {o: (MIDDLE, held_ps * 1e-12) for o in latch.OUTS})
+
+
 # 1. judge
 def test_setup_passes_when_the_new_value_is_held():
-    assert latch.judge(T, *levels(1), "setup", "rise", SWING)
-    assert not latch.judge(T, *levels(0), "setup", "rise", SWING)
+    assert latch.judge(T, *levels(1), "setup", "rise", SWING, reference(EDGE - 100e-12, 100))
+    assert not latch.judge(T, *levels(0), "setup", "rise", SWING, reference(EDGE - 100e-12, 100))
+
+
+def test_setup_without_its_reference_fails():
+    with pytest.raises(LatchError, match="held open"):
+        latch.judge(T, *levels(1), "setup", "rise", SWING)
+
+
+# D to Q is 100 ps, against 100 / (1 + share) ps held open
+@pytest.mark.parametrize("share, ok", [(latch.PUSHOUT_SHARE * 0.99, True),
+                                       (latch.PUSHOUT_SHARE * 1.01, False)])
+def test_setup_pushout_just_past_its_share_fails(share, ok):
+    ref = reference(AHEAD, 100 / (1 + share))
+    assert latch.judge(T, *levels(1), "setup", "rise", SWING, ref) is ok
+
+
+# Q_N's step later than Q's, and then Q's later than Q_N's: the later output decides
+@pytest.mark.parametrize("late", ["Q", "Q_N"])
+def test_setup_pushout_takes_the_later_output(late):
+    early, slow = levels(1, at=EDGE), levels(1, at=EDGE + 45e-12)
+    q, qn = (slow[0], early[1]) if late == "Q" else (early[0], slow[1])
+    assert latch.pushout(T, {"Q": q, "Q_N": qn}, "rise", reference(AHEAD, 100)) == \
+        pytest.approx(1.5, abs=0.01)
+
+
+def test_setup_pushout_takes_the_last_crossing():
+    q, qn = levels(1)
+    k = next(i for i, t in enumerate(T) if t >= EDGE + 195e-12)
+    q[k], qn[k] = qn[k], q[k]
+    assert latch.pushout(T, {"Q": q, "Q_N": qn}, "rise", reference(AHEAD, 100)) == \
+        pytest.approx(3.1, abs=0.01)
 
 
 def test_hold_fails_on_a_glitch_through_the_other_value():
@@ -50,9 +91,10 @@ def test_an_output_just_short_of_settled_fails():
     q, qn = levels(1)
     short = latch.SETTLED_SHARE * SWING * 0.99
     q[-1], qn[-1] = 0.75 + SWING / 2 + short / 2, 0.75 + SWING / 2 - short / 2
-    assert not latch.judge(T, q, qn, "setup", "rise", SWING)
+    ref = reference(EDGE - 100e-12, 100)
+    assert not latch.judge(T, q, qn, "setup", "rise", SWING, ref)
     q[-1], qn[-1] = 0.75 + SWING, 0.75
-    assert latch.judge(T, q, qn, "setup", "rise", SWING)
+    assert latch.judge(T, q, qn, "setup", "rise", SWING, ref)
 
 
 # 2. bisection
@@ -83,7 +125,44 @@ def test_bisection_counts_its_runs():
 
 def test_a_bracket_that_misses_the_boundary_fails():
     with pytest.raises(LatchError, match="does not hold 1 of 2"):
-        latch.bisect(boundary_run([10.0, 130.0]), (-40.0, 120.0), 2)
+        latch.bisect(boundary_run([10.0, 130.0]), (-40.0, 120.0), 2, steps=6)
+
+
+def test_each_kinds_bisection_ends_on_a_2p5_ps_interval():
+    bracket = latch.HOLD_BRACKET_PS
+    assert (bracket[1] - bracket[0]) / 2 ** latch.BISECT_STEPS == latch.STEP_PS == 2.5
+
+
+# A setup bracket's top: 130 ps held open, 0.6 of half a 50 ps ramp (15 ps) and 20 ps
+@pytest.mark.parametrize("held, want", [({"Q": 130e-12, "Q_N": 110e-12}, 165.0),
+                                        ({"Q": 110e-12, "Q_N": 130e-12}, 165.0),
+                                        ({"Q": 131e-12, "Q_N": 110e-12}, 167.5)])
+def test_setup_top_takes_the_later_output_on_the_grid(held, want):
+    assert latch.setup_top(held, 0.03) == pytest.approx(want)
+
+
+# Brackets from a top that misses, above and below, move by their width and then halve to
+# the interval that a fixed bracket about the boundary gives.
+@pytest.mark.parametrize("bounds", [[70.0, 250.0], [250.0, 70.0]])
+def test_a_setup_bracket_that_misses_moves_and_halves_to_the_boundary(bounds):
+    calls = []
+
+    def run(offsets):
+        calls.append(list(offsets))
+        return [o >= b for o, b in zip(offsets, bounds)]
+    width = latch.STEP_PS * 2 ** latch.BISECT_STEPS
+    found = latch.halve(run, latch.walk(run, [165.0, 165.0], width, latch.SETUP_LIMITS_PS))
+    for (lo, hi), b in zip(found, bounds):
+        assert lo < b <= hi and hi - lo == pytest.approx(latch.STEP_PS)
+        assert hi % latch.STEP_PS == pytest.approx(0.0)
+    assert len(calls) == 2 + 1 + latch.BISECT_STEPS
+
+
+def test_a_setup_bracket_past_its_limits_fails():
+    width = latch.STEP_PS * 2 ** latch.BISECT_STEPS
+    with pytest.raises(LatchError, match="leaves the limits"):
+        latch.walk(lambda offsets: [False] * len(offsets), [300.0], width,
+                   latch.SETUP_LIMITS_PS)
 
 
 def test_missing_netlist_fails(tmp_path):

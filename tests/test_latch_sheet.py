@@ -132,6 +132,49 @@ def test_constraint_deck_moves_d_on_its_side_of_the_edge(kind, sign):
     assert names == ["q_rise", "q_n_rise", "q_fall", "q_n_fall"]
 
 
+def held_waves(delays_ps, follows=True):
+    """A setup.txt of the held-open run: each copy's Q steps delays_ps[edge] after D's
+    middle at latch.EDGE_S, and Q_N the other way; without `follows` Q stays put."""
+    edge = lb.latch.EDGE_S
+    t = [k * STEP for k in range(int((edge + lb.latch.AFTER_S) / STEP) + 1)]
+
+    def run(deck, work, name):
+        cols = []
+        for e, first in (("rise", 0), ("fall", 1)):
+            to = (1 - first) if follows else first
+            q = wave(t, [(0, first), (edge + delays_ps[e] * STEP, to)], 0.75, 1.2, ramp=0)
+            cols += [q, [1.95 - v for v in q]]
+        Path(work).mkdir(parents=True, exist_ok=True)
+        Path(work, "setup.txt").write_text(
+            "\n".join(" ".join(f"{x:.6e}" for x in [tt] + [c[k] for c in cols])
+                      for k, tt in enumerate(t)) + "\n")
+    return run
+
+
+@pytest.mark.parametrize("rise,fall", [(110, 130), (130, 110)])
+def test_held_open_delays_come_from_each_edges_copy(tmp_path, monkeypatch, rise, fall):
+    monkeypatch.setattr(lb.ngspice, "run", held_waves({"rise": rise, "fall": fall}))
+    got = lb.held_open(FakeCell(), tmp_path, 54)
+    for e, want in (("rise", rise), ("fall", fall)):
+        for o in ("Q", "Q_N"):
+            assert got[e][o][1] == pytest.approx(want * STEP, abs=1.5e-12)
+    assert got["rise"]["Q"][0] == pytest.approx(0.75 + 0.54 * 0.45, abs=1e-6)
+    assert got["rise"]["Q_N"][0] == pytest.approx(0.75 + 0.54 * 0.45, abs=1e-6)
+
+
+def test_held_open_output_that_does_not_follow_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lb.ngspice, "run", held_waves({"rise": 110, "fall": 110}, False))
+    with pytest.raises(BenchError, match="does not follow D rise"):
+        lb.held_open(FakeCell(), tmp_path, 54)
+
+
+def test_held_open_deck_keeps_clk_at_1(tmp_path):
+    deck, _ = lb.constraint_deck(FakeCell(), "setup", [0.0, 0.0], held=True)
+    for edge in ("rise", "fall"):
+        assert {v for _, v in pwl_of(deck, f"vclk_{edge}")} == {1.161}
+        assert {v for _, v in pwl_of(deck, f"vclk_n_{edge}")} == {0.814}
+
+
 def test_complement_pins_move_the_other_way():
     deck, _ = lb.constraint_deck(FakeCell(), "setup", [30.0, 30.0])
     d, dn = pwl_of(deck, "vd_rise"), pwl_of(deck, "vd_n_rise")
@@ -266,15 +309,23 @@ def test_thresholds_read_and_disagreeing_thresholds_fail():
 def test_walk_ends_on_the_bisections_interval(boundary):
     def run(offsets):
         return [o >= boundary for o in offsets]
-    walked = lb.walk(run, [60.0, 60.0], 2.5, (-40.0, 120.0))
-    whole = lb.latch.bisect(run, (-40.0, 120.0), 2)
+    walked = lb.latch.walk(run, [60.0, 60.0], 2.5, (-40.0, 120.0))
+    whole = lb.latch.bisect(run, (-40.0, 120.0), 2, 6)
     flat = [x for pair in whole for x in pair]
     assert [x for pair in walked for x in pair] == pytest.approx(flat)
 
 
-def test_walk_out_of_the_bracket_fails():
-    with pytest.raises(BenchError, match="leaves the bracket"):
-        lb.walk(lambda offsets: [False, False], [110.0, 110.0], 2.5, (-40.0, 120.0))
+def test_walk_out_of_its_limits_fails():
+    with pytest.raises(lb.latch.LatchError, match="leaves the limits"):
+        lb.latch.walk(lambda offsets: [False, False], [110.0, 110.0], 2.5, (-40.0, 120.0))
+
+
+def test_mcml_constraints_without_a_start_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(lb, "held_open", lambda cell, work, pct: {})
+    cell = FakeCell()
+    cell.name = lb.MCML
+    with pytest.raises(BenchError, match="none were given"):
+        lb.constraints(cell, tmp_path, 54)
 
 
 # 6. the divider
@@ -364,3 +415,27 @@ def test_sheet_after_a_failed_latch_row_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "ROOT", tmp_path)
     with pytest.raises(SheetError, match="did not pass"):
         gather.latch_collect("mcml_dlat_1", gather.signoff_inputs(tmp_path / "work"), {})
+
+
+# 7. listed misses
+def sheet_with(name, fig, ok):
+    return gather.Sheet(name=name, checks=[(fig, "1 GHz", "hand", "30 %", ok)], kit_energy=[])
+
+
+@pytest.mark.parametrize("name, fig, ok, bad", [
+    ("mcml_dlat_1", "divider rate", False, 0),     # listed and missing: not counted
+    ("mcml_dlat_1", "divider rate", True, 1),      # listed but agrees: counted
+    ("mcml_dlat_1", "energy per bit", False, 1),   # not listed
+    ("mcml_buf_1", "divider rate", False, 1),      # listed for another cell
+])
+def test_only_a_listed_miss_leaves_the_run_passing(name, fig, ok, bad, capsys):
+    from ensteer.sheets.__main__ import misses
+    assert misses(sheet_with(name, fig, ok)) == bad
+    if (name, fig) in gather.LISTED_MISSES:
+        assert gather.LISTED_MISSES[(name, fig)] in capsys.readouterr().out
+
+
+def test_each_listed_miss_stands_on_the_pending_list():
+    pending = (Path(__file__).resolve().parents[1] / "signoff/pending").read_text()
+    for key in gather.LISTED_MISSES.values():
+        assert any(ln.split()[:1] == [key] for ln in pending.splitlines()), key

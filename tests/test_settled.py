@@ -129,7 +129,7 @@ def latch_nodes(tmp_path):
 
 def test_latch_constraint_run_from_the_settled_state_is_the_former_run(tmp_path):
     ports, nodes = latch_nodes(tmp_path)
-    offsets = [20.0] * len(latch.searches("setup"))
+    offsets = [100.0] * len(latch.searches("setup"))
     picked = [0, 9]     # a D rise and a D fall, both slews 0.03 ns
     waves = {}
     for name, state in (("old", None), ("new", nodes)):
@@ -140,12 +140,19 @@ def test_latch_constraint_run_from_the_settled_state_is_the_former_run(tmp_path)
                                           ["q0", "qn0", "q9", "qn9"])
     old, new = waves["old"], waves["new"]
     lo, hi = ch.levels(TT["vdd"])
+    # D to Q against a made-up 120 ps held open, at 54 % of a 0.45 V swing below VDD
+    t_d = latch.EDGE_S - 100e-12
+    ref = (t_d, t_d - 25e-12, {o: (TT["vdd"] - 0.45 * 0.46, 120e-12) for o in latch.OUTS})
     for k, edge in ((0, "rise"), (9, "fall")):
         for v in (f"q{k}", f"qn{k}"):
             moved = [abs(b - a) for a, b in zip(old[v], new[v])]
             assert len(old["t"]) == len(new["t"]) and max(moved) < 1e-3, v
-        assert (latch.judge(old["t"], old[f"q{k}"], old[f"qn{k}"], "setup", edge, hi - lo)
-                == latch.judge(new["t"], new[f"q{k}"], new[f"qn{k}"], "setup", edge, hi - lo))
+        got = [latch.pushout(w["t"], {"Q": w[f"q{k}"], "Q_N": w[f"qn{k}"]}, edge, ref)
+               for w in (old, new)]
+        assert got[0] == pytest.approx(got[1], rel=1e-3), edge
+        assert (latch.judge(old["t"], old[f"q{k}"], old[f"qn{k}"], "setup", edge, hi - lo, ref)
+                == latch.judge(new["t"], new[f"q{k}"], new[f"qn{k}"], "setup", edge, hi - lo,
+                               ref))
 
 
 def test_latch_clock_arc_from_the_settled_state_is_within_the_former_step(tmp_path, monkeypatch):

@@ -91,6 +91,10 @@ def waves(at_ps, ahead_ps, end_new=True):
             keep = tag.endswith("setup") and not end_new
             w[f"{o.lower()}_{tag}"] = [hi if (new if x >= t_d + delay and not keep else not new)
                                        else lo for x in t]
+    for tag, level in sp.STATIC.items():
+        w[f"d_{tag}"] = [hi if level else lo] * len(t)
+        for o, sense in sp.OUTPUTS.items():
+            w[f"{o.lower()}_{tag}"] = [hi if bool(level) == (sense > 0) else lo] * len(t)
     return w, setup
 
 
@@ -111,7 +115,7 @@ def test_a_latch_that_does_not_capture_fails():
 
 def test_an_output_that_does_not_follow_d_fails():
     w, setup = waves(150, 100)
-    w["q_rise_ahead"] = [w["q_rise_ahead"][0]] * len(w["t"])
+    w["q_open1"] = w["q_open0"]
     with pytest.raises(sp.PushoutError, match="does not follow"):
         sp.figures(w, setup, VDD, 54)
 

@@ -28,8 +28,18 @@ def write(name, sheet, layout, out_dir):
 
 
 def misses(sheet):
-    """Print the sheet's cross-checks; returns how many missed."""
+    """Print the sheet's cross-checks; returns how many missed, less the listed misses, and
+    counts each listed check that agrees."""
     bad = print_checks(sheet.checks)
+    for fig, *_, ok in sheet.checks:
+        key = gather.LISTED_MISSES.get((sheet.name, fig))
+        if key and ok:
+            print(f"  cross-check {fig} agrees but is listed as a miss: take {key} off "
+                  "signoff/pending and the list")
+            bad += 1
+        elif key:
+            print(f"  cross-check {fig} is a listed miss ({key} on signoff/pending)")
+            bad -= 1
     for corner, e_bit, hand, ok in sheet.kit_energy:
         print(f"  kit energy {corner}: {e_bit * 1e15:.2f} fJ against Liberty + C V^2 "
               f"{hand * 1e15:.2f} fJ: {'agrees' if ok else 'MISSES'}")

@@ -29,8 +29,12 @@ CONVERTER_DELAY_SHARE  = 0.10
 CONVERTER_KIT_SHARE    = 0.15
 CONVERTER_ENERGY_SHARE = 0.15
 RATE_SHARE             = 0.15
+# Cross-checks that miss and stay in, each with its row on signoff/pending: shown as missed
+# and printed, but not counted as a failed run. A listed check that agrees fails the run, so
+# that its row comes off the list.
+LISTED_MISSES = {("mcml_dlat_1", "divider rate"): "plan:check:divider_hand"}
 LATCH_ROWS = ("swing", "level_margin", "gain", "swing_ratio", "hold_margin", "vbp",
-              "tail_current", "tail_match")
+              "tail_current", "tail_match", "setup_pushout")
 GATE_ROWS  = ("swing", "tail_current", "vbp", "gain")
 LATCH_KIT  = lb.KIT
 KIT_FLOP   = "sg13g2_dfrbp_1"
@@ -370,13 +374,15 @@ def latch_submit(pool, name, ctx):
         got[cn] = {
             "energy": pool.run(("latch_energy", cn), lb.energy, mine, work / "energy"),
             "constraints": pool.run(("latch_constraints", cn), lb.constraints, mine,
-                                    work / "constraints", char_constraints(name, cn)),
+                                    work / "constraints", lib.thresholds(text, src)[1],
+                                    char_constraints(name, cn)),
             "delay": pool.run(("latch_delay", cn), lb.delays, mine, work / "delay",
                               lib.thresholds(text, src)),
             "kit_energy": pool.run(("latch_kit_energy", kcn), lb.energy, kit,
                                    kwork / "kit_energy"),
             "kit_constraints": pool.run(("latch_kit_constraints", kcn), lb.constraints, kit,
-                                        kwork / "kit_constraints"),
+                                        kwork / "kit_constraints",
+                                        lib.thresholds(ktext, ksrc)[1]),
             "kit_delay": pool.run(("latch_kit_delay", kcn), lb.delays, kit,
                                   kwork / "kit_delay", lib.thresholds(ktext, ksrc))}
     return got

@@ -7,10 +7,11 @@ from ensteer import characterise as ch
 from ensteer import converter_bench as cb
 from ensteer import divider as dv
 from ensteer import gate_bench as gb
+from ensteer import latch as lm
 from ensteer import latch_bench as lb
 from ensteer.sheets import runs
-from ensteer.sheets.gather import (CHECK_CORNER, CONVERTER_KITS, KIT_FLOP, KIT_PINS, PEAK_SHARE,
-                                   one_pole)
+from ensteer.sheets.gather import (CHECK_CORNER, CONVERTER_KITS, KIT_FLOP, KIT_PINS,
+                                   LISTED_MISSES, PEAK_SHARE, one_pole)
 from ensteer.sheets.text import checks_lines, head, held, kb, line, para, ps, sentence, span
 
 PICTURE_BITS = 32
@@ -386,6 +387,11 @@ def checks(s, n, numbers):
               "Liberty, written apart from the characteriser. The divider's formula takes its "
               "terms from the latch's own Liberty." if s.kind == "latch" else "")
     L += checks_lines(s.checks)
+    for fig, *_, ok in s.checks:
+        key = LISTED_MISSES.get((s.name, fig))
+        if key and not ok:
+            L += para(f"The {fig} check misses its tolerance. It stays in as it is and stands "
+                      f"on signoff/pending as `{key}`, which gives its reason.")
     note = {"combinational": peak_note, "latch": divider_note, "converter": rate_note}
     return L + note[s.kind](s)
 
@@ -776,13 +782,15 @@ def latch_benches(s):
          "of the output's swing for the MCML latch and 50 % for the kit latch "
          f"({runs_dir}/CORNER/delay/ and kit_delay/)."),
         ("The constraint bench moves D before the closing edge of CLK (setup) or after it "
-         "(hold). On the kit latch it bisects the offset in 6 steps after two bracket runs, by "
-         "the rule of the latch's characteriser, to 5 ps, its bracket being twice as wide. On "
-         "the MCML latch it runs the two ends of the 2.5 ps interval of that bisection's grid "
-         "whose upper end is the characterisation's figure "
+         f"(hold). On the kit latch it bisects the offset in {lm.BISECT_STEPS} steps after "
+         "two bracket runs, by the rule of the latch's characteriser, to 5 ps, its brackets "
+         "being twice as wide. On the MCML latch it runs the two ends of the 2.5 ps interval "
+         "of the characteriser's grid whose upper end is the characterisation's figure "
          f"(build/char/CORNER/{s.name}.json), and moves the interval by 2.5 ps until its "
          "lower end fails and its upper end passes. Setup passes when the latch ends holding "
-         "the new value, and hold when it ends holding the old value and no output moved by "
+         "the new value and D to Q, to the last crossing of each output's threshold, is at "
+         f"most {lm.PUSHOUT_SHARE * 100:.0f} % longer than in one run with CLK held open. "
+         "Hold passes when the latch ends holding the old value and no output moved by "
          f"40 % of the swing after the edge ({runs_dir}/CORNER/constraints/ and "
          "kit_constraints/)."),
         (f"The energy bench clocks the latch at {lb.CLOCK_HZ / 1e9:g} GHz, open in the first "
