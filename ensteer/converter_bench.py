@@ -159,12 +159,13 @@ def energy(element, work, rate=BIT_RATE, load_pf=LOAD_PF, slew_ns=SLEW_NS):
 
 def toggles(element, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=TOGGLE_PERIODS):
     """True when, with the input a square wave at f, the output keeps SWING_SHARE of its full
-    swing over the last two periods and shows each half period's level at its end."""
+    swing over the last two periods and shows each half period's level at its end. The input
+    toggles until the last half period, so both judged periods toggle throughout."""
     period = 1.0 / f
     ramp = min(slew_ns * 1e-9 / ch.RAMP_SHARE, period / 4)
-    moves = [((k + 1) * period / 2, (k + 1) % 2) for k in range(2 * periods - 1)]
+    moves = [((k + 1) * period / 2, (k + 1) % 2) for k in range(2 * periods)]
     shape = edges(0, moves, ramp)
-    stop = (periods + 0.5) * period
+    stop = moves[-1][0] + period / 2
     vec = " ".join(f"v({c})" for c in element.columns())
     an = (f"tran {period / 200:.6g} {stop:.6g} 0 {period / 100:.6g}\n"
           f"wrdata toggle.txt {vec}\n")
@@ -177,7 +178,7 @@ def toggles(element, work, f, load_pf=LOAD_PF, slew_ns=SLEW_NS, periods=TOGGLE_P
         raise BenchError("the toggle run is too short to read its last periods")
     if max(tail) - min(tail) < SWING_SHARE * full:
         return False
-    for k in range(1, 2 * periods):
+    for k in range(1, 2 * periods + 1):
         want = k % 2
         if (level_at(w["t"], diff, (k + 1) * period / 2 - period / 50) > 0) != bool(want):
             return False

@@ -167,3 +167,24 @@ def test_toggle_swing_just_either_side_of_its_share(tmp_path, monkeypatch, share
     e = element(tmp_path, "sg13g2_buf_1", ["X", "A", "VDD", "VSS"])
     monkeypatch.setattr(cb.ngspice, "run", toggle_run(share))
     assert cb.toggles(e, tmp_path / "w", 1e9) is ok
+
+
+def test_toggle_input_moves_every_half_period_until_half_a_period_before_the_end(
+        tmp_path, monkeypatch):
+    e = element(tmp_path, "sg13g2_buf_1", ["X", "A", "VDD", "VSS"])
+    decks = []
+
+    def run(deck, work, name):
+        decks.append(deck)
+        toggle_run(1.0)(deck, work, name)
+    monkeypatch.setattr(cb.ngspice, "run", run)
+    cb.toggles(e, tmp_path / "w", 1e9)
+    line = next(ln for ln in decks[0].splitlines() if ln.startswith("vin "))
+    nums = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    times = nums[::2]
+    middles = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
+    stop = float(next(ln for ln in decks[0].splitlines() if ln.startswith("tran ")).split()[2])
+    period = 1e-9
+    assert middles == pytest.approx([(k + 1) * period / 2 for k in range(2 * cb.TOGGLE_PERIODS)])
+    assert stop - middles[-1] == pytest.approx(period / 2)
+    assert sum(stop - 2 * period < m < stop for m in middles) == 3

@@ -820,8 +820,9 @@ def converter_benches(s):
         "the output shows every bit at the end of its bit time. The energy per bit is the "
         "supply's energy over the PRBS divided by its 127 bits.",
         rate_words("rate bench bisects the frequency of a square wave on the input",
-                   "") + " A rate passes when the output keeps 90 % of its full swing over the "
-        "last two periods and shows each half period's level at its end.",
+                   "") + " The input toggles until half a period before the run ends. A rate "
+        "passes when the output keeps 90 % of its full swing over the last two periods, in "
+        "which the input moves three times, and shows each half period's level at its end.",
         "The static bench holds the kit cell's input at each level and reads the supply "
         "current from the operating point. The converter's own static current is its "
         "characterisation's static supply power in each input state over VDD.")
