@@ -8,7 +8,8 @@ findings R2-1 to R2-4 of the review of revision 2 of the plan, and the seven fin
 R3-7 of the third review, held on revision 3 of the plan after the five central cells. The
 probes behind DR-1 to DR-14, R2-1 to R2-4 and R3-1 to R3-7 were run outside the repository and
 are not kept here. R3-1 to R3-7 wait for steps 10 and 11, the re-size of the central cells and
-the bias cell, and none of them is met yet.
+the bias cell, and none of them is met yet. F-1 and F-2 are faults found later in the
+characteriser and in a bench.
 The DC probes of the second review's three cases are plain ngspice decks in ``benches/review``.
 Severity was assigned by the consequence that the finding's own failing case shows. A finding is
 high when its case shows a cell or block that stops working, a level, swing or gain more than a
@@ -359,6 +360,18 @@ The table below gives each finding with its failing case, severity, fix, cover a
        ratio (Ensteer architecture, section 2.3).
      - Step 11, ``mcml_bias`` and its datasheet, not built yet.
      - Open under ``plan:cell:mcml_bias``.
+   * - F-1
+     - The latch's setup was where it only just captured, so D to Q came up to four times its arc.
+     - high
+     - A setup passes only when D to Q is at most 10 % over the held-open run.
+     - ``dlat_setup_pushout``
+     - Met.
+   * - F-2
+     - The converters' rate bench judged a settled last period, overstating rates by up to 27 %.
+     - medium
+     - The input toggles until half a period before the run ends.
+     - ``tests/test_converter_bench.py``
+     - Met.
 
 The probes in ``benches/review`` print their figures as ``name = number`` and run one ngspice
 run at a time with ``benches/review/run.sh``. The figures of cases 1 to 3 above are from their

@@ -68,8 +68,8 @@ rsync command that `signoff help project` gives. `signoff run` compares the two 
 folder lies beside the checkout, and reports `lock` as N/A without it.
 
 The `signoff run` of `make test` in the clean-clone CI run named in the CI table gives
-**SIGNOFF OPEN**. Thirteen checks pass and `goals` has nothing to judge. `spec` passes 30
-of its 31 rows at three corners. The other row is `path_error`, the path bench's row, which
+**SIGNOFF OPEN**. Thirteen checks pass and `goals` has nothing to judge. `spec` passes 31
+of its 32 rows at three corners. The other row is `path_error`, the path bench's row, which
 stands open on the pending list with its figures (section "Whole paths"). `signoff/pending` also
 holds every cell, row, target, bench, study, check and fault of the plan not built or met yet
 under the project's own `plan:` keys, so no release is cut.
@@ -90,7 +90,7 @@ that run.
 | `logic` | the transistors do what the Verilog and Liberty functions say, at the weakest levels | pass, 55 items over the five cells |
 | `liberty` | OpenSTA and Yosys read the Liberty, which agrees with the other views | pass |
 | `arcs` | Liberty delays, slews, constraints, capacitances, leakage and energy against fresh ngspice runs | pass, 725 items |
-| `spec` | every binding row at every corner on the extracted netlists | open, 30 of 31 rows pass and `path_error` stands open |
+| `spec` | every binding row at every corner on the extracted netlists | open, 31 of 32 rows pass and `path_error` stands open |
 | `rebuilt` | committed LEF, Liberty, Verilog and CDL equal the ones just built | pass, five LEF, three Liberty files, five Verilog models and the CDL |
 | `faults` | each planted fault turns its named item from pass to fail | pass, 6 planted faults caught |
 
@@ -128,9 +128,9 @@ the latches clocked at 1 GHz.
 |---|---|---|---|---|---|
 | `mcml_buf_1` | `sg13g2_buf_1` | 65.3 / 53.0 against 72.0 / 72.9 | 58.9 against 5.9 | 2.35 against 6.65 | 15.1 against 2.3 |
 | `mcml_and2_1` | `sg13g2_and2_1` | from A 88.1 / 68.5 against 87.1 / 74.4, from B 147.4 / 156.0 against 92.5 / 79.7 | 59.2 against 5.9 | 1.67 against 5.57 | 14.9 on A and 13.6 on B against 2.5 |
-| `mcml_dlat_1` | `sg13g2_dlhq_1` | D to Q 150.2 / 131.3 against 201.0 / 177.0 | 118.7 against 31.4 | divides by two up to 1.561 against 2.782 for `sg13g2_dfrbp_1` | 14.9 on D against 2.3 |
-| `mcml_c2m_1` | `sg13g2_buf_1` | 111.7 / 91.0 against 72.0 / 72.9 | 65.0 against 6.0 | 3.53 against 7.10 | 17.8 on A against 2.3 |
-| `mcml_m2c_1` | `sg13g2_buf_1` | 120.4 / 102.7 against 72.0 / 72.9 | 51.9 against 6.0 | 4.09 against 7.10 | 7.2 on A and 3.5 on A_N against 2.3 |
+| `mcml_dlat_1` | `sg13g2_dlhq_1` | D to Q 150.2 / 131.3 against 201.0 / 177.0 | 118.7 against 31.4 | divides by two up to 1.563 against 2.782 for `sg13g2_dfrbp_1` | 14.9 on D against 2.3 |
+| `mcml_c2m_1` | `sg13g2_buf_1` | 111.7 / 91.0 against 72.0 / 72.9 | 65.0 against 6.0 | 3.20 against 6.65 | 17.8 on A against 2.3 |
+| `mcml_m2c_1` | `sg13g2_buf_1` | 120.4 / 102.7 against 72.0 / 72.9 | 51.9 against 6.0 | 3.59 against 6.65 | 7.2 on A and 3.5 on A_N against 2.3 |
 
 At slow_1p08V_125C the buffer takes 64.4 / 56.2 ps against 108.6 / 110.2 ps and toggles up to
 2.28 against 4.15 GHz. Its energy per bit is the price of a 98 uA tail that flows whatever the
@@ -148,9 +148,9 @@ the clean-clone CI run named in the CI table.
 
 | corner | two `mcml_dlat_1` (GHz) | `sg13g2_dfrbp_1` (GHz) |
 |---|---|---|
-| typ_1p20V_25C | 1.561 | 2.782 |
-| slow_1p08V_125C | 1.323 | 1.688 |
-| slow_rbcs_1p08V_125C | 1.419 | 1.688 |
+| typ_1p20V_25C | 1.563 | 2.782 |
+| slow_1p08V_125C | 1.310 | 1.688 |
+| slow_rbcs_1p08V_125C | 1.418 | 1.688 |
 
 ## Specification (requirement 2)
 
@@ -184,29 +184,30 @@ of the runs of 2026-12-19 and earlier on 2026-12-20 to the digits shown.
 
 ## CI time
 
-The table below gives the minutes of each step of `.ci/run` on a clean clone of commit f260e1e
-("Bench decks and the divider start from the fixture's settled state, ..."), with the shared
-folder beside it and an empty HOME, under `taskset -c 0,1` with no other job on those two cores,
-on 2026-12-21. Each figure is read off the timed line that each step of the Makefile prints. The
-plan's targets for this release are at most 8 min for characterisation, 3 min for the divider
-bench, 4 min for the datasheets and 30 min for the whole run, and all four are met.
+The table below gives the minutes of each step of `.ci/run` on a clean clone of commit 4564e18
+("Converter rate bench: ..."), with the shared folder beside it and an empty HOME, under
+`taskset -c 0,1` with no other job on those two cores, on 2026-12-21. Each figure is read off the
+timed line that each step of the Makefile prints, and the datasheets' off the last sheet's file
+time. The plan's targets for this release are at most 8 min for characterisation, 3 min for the
+divider bench, 4 min for the datasheets and 30 min for the whole run. The first two are met, and
+the other two stand on the pending list with their figures and reason.
 
 | step | minutes |
 |---|---|
 | install (`pip install -r requirements.txt`, Debian `make` already present) | 0.03 |
-| layouts (`make gds`, five cells) | 0.23 |
+| layouts (`make gds`, five cells) | 0.32 |
 | LEF | 0.03 |
-| extraction (`signoff extract`, the library's cells and the four kit cells) | 0.08 |
-| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 48 constraint steps of 6 runs) | 4.98 |
-| Liberty, Verilog and CDL | 0.05 |
-| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 1.22 |
-| divider bench (`make divider`, 6 searches of 7 runs over one pool of 2 workers) | 1.77 |
-| routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.35 |
-| unit tests (`pytest`, 579 tests, with the kit's LVS on three cells and the energy decks) | 3.62 |
-| own net check on the linked and the routed block | 0.02 |
-| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 6.98 |
-| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 3.43 |
-| whole `.ci/run` (`make test` 23.77 of it) | 23.80 |
+| extraction (`signoff extract`, the library's cells and the four kit cells) | 0.07 |
+| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 51 constraint steps of 6 runs) | 5.92 |
+| Liberty, Verilog and CDL | 0.03 |
+| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 1.67 |
+| divider bench (`make divider`, 6 searches of 7 runs and one move in each MCML search, over one pool of 2 workers) | 2.72 |
+| routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.25 |
+| unit tests (`pytest`, 618 tests, with the kit's LVS on three cells and the energy decks) | 5.63 |
+| own net check on the linked and the routed block | 0.03 |
+| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 9.87 |
+| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 4.01 |
+| whole `.ci/run` (`make test` 31.53 of it) | 31.56 |
 
 The own DRC decks are not built yet, and the studies run outside CI.
 
@@ -287,7 +288,7 @@ The table below gives what each folder holds.
 |---|---|
 | `layout/` | KLayout Ruby, with `template.rb`, `devices.rb` (PCells in shared-diffusion strips, folded rppd), `parts.rb` (pieces every cell draws alike), `mcml_buf.rb` (the buffer, and with its inverter the CMOS-to-MCML converter), `mcml_ugate.rb` (the universal gate, with a wiring for each use), `mcml_dlat.rb` (the D-latch's wiring), `mcml_m2c.rb` (the MCML-to-CMOS converter), `gen.rb` (entry), `sizes.csv`, `probes/` |
 | `cells/CELL/` | the schematic `CELL.spice` (written from the circuit, never extracted) and the Verilog function model |
-| `ensteer/` | Python drivers `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `cdl.py`, `sheets/` (every datasheet, one section function shared by every kind of cell), `bench.py` (the helpers every bench and datasheet shares), `gate_bench.py` (the gates' datasheet benches), `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `netcheck.py` (the own net check), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `converter_bench.py` (the latch's and the converters' datasheet benches) |
+| `ensteer/` | Python drivers `lef.py`, `characterise.py` (with `measure.py` and `cells.py`), `liberty.py`, `verilog.py`, `cdl.py`, `sheets/` (every datasheet, one section function shared by every kind of cell), `bench.py` (the helpers every bench and datasheet shares), `gate_bench.py` (the gates' datasheet benches), `ngspice.py` (runs a deck, reads `name = number`), `swing_ratio.py` (the swing-ratio command bench), `setup_pushout.py` (the latch's setup pushout command bench), `netcheck.py` (the own net check), `paths.py` (the path bench), `latch.py` (the D-latch's arcs, setup and hold), `divider.py` (the divide-by-two bench), `latch_bench.py` and `converter_bench.py` (the latch's and the converters' datasheet benches) |
 | `benches/` | `refbias.spice` (fixture), `levels.spice`, the spec decks `dc.sp`, `gain.sp`, `dc_and2.sp`, `gain_and2.sp`, `dc_dlat.sp`, `gain_dlat.sp`, `dc_c2m.sp`, `dc_m2c.sp` and `duty_m2c.sp`, `divider/` with the two divide-by-two decks, `paths/` with the path bench's chain netlists and its generated deck `chains.sp`, and `review/` with the DC probes of the second review's cases ([doc/design_review.rst](doc/design_review.rst)) |
 | `study/swing/` | the swing study's decks, `extracted.sh` for drawn variants and `runs/` with their printed lines ([doc/swing-study.md](doc/swing-study.md)) |
 | `study/converters/` | the converters' first schematic decks, `c2m_first.sp` and the M2C's sizing decks `m2c_sizing_tt.sp` and `m2c_sizing_ss.sp` with their shared body |

@@ -28,19 +28,20 @@ with its cross-coupled pair on CLK_N's branch. The two hold gates cross the cell
 track, one on Metal1 and one on Metal2. Its datasheet
 ([doc/datasheets/mcml_dlat_1.md](datasheets/mcml_dlat_1.md), `ensteer/sheets/`) runs
 it and the kit's `sg13g2_dlhq_1` on the same benches (`ensteer/latch_bench.py`). The table below
-gives its run of 2026-12-20 at typ_1p20V_25C, with 30 ps slews and 8 fF on each output. The kit
-latch's GATE plays the part of CLK.
+gives its run in the clean-clone CI run named in the README's CI table at typ_1p20V_25C, with
+30 ps slews and 8 fF on each output, and 1 fF for setup and hold. The kit latch's GATE plays the
+part of CLK, and both latches' setups are taken by the rule of section 3.
 
 | figure | `mcml_dlat_1` | `sg13g2_dlhq_1` |
 |---|---|---|
 | D to Q, rise / fall (ps) | 150 / 132 | 201 / 177 |
 | CLK to Q, rise / fall (ps) | 187 / 240 | 187 / 197 |
-| setup, D rise / fall (ps) | 60 | 95 / 35 |
+| setup, D rise / fall (ps) | 97.5 / 97.5 | 100 / 40 |
 | hold, D rise / fall (ps) | -2.5 / -5 | -90 / -30 |
 | energy per bit, clocked at 1 GHz with a PRBS on D (fJ) | 118.7 | 31.4 |
 
 The latch takes 5.0 times the kit latch's area. The benches agree with the latch's Liberty within
-5 % on delay and exactly on setup and hold.
+5 % on delay, within 2.5 ps on setup and exactly on hold.
 
 ## 3. Characterisation
 
@@ -71,9 +72,27 @@ within 15 %.
 `ensteer/latch.py` characterises the latch. It takes D to Q and D_N to Q while CLK = 1, CLK to Q
 as the latch opens from a held state, and setup and hold of D against CLK's closing edge on a
 3 x 3 grid of D and CLK slews at the lightest load. Each constraint is a bisection of 6 steps
-after its two bracket runs, and a held output may move by 40 % of its swing in the hold test.
-Each step's 18 searches run in 6 fixed decks, so the result does not depend on the number of
-workers.
+after its two bracket runs, down to a last interval of 2.5 ps. The hold searches share the
+bracket from -120 to 40 ps. Each setup search starts from a bracket of 160 ps computed from the
+latch's own figures, whose top is the later output's D to Q with CLK held open, plus 0.6 of the
+first half of the closing ramp, plus 20 ps. A bracket that misses its boundary moves by its
+width, one run more, inside -40 to 340 ps, and none moved in the clean-clone CI run named in the
+README's CI table. Each step's 18 searches run in 6 fixed decks, so the result does not depend
+on the number of workers.
+
+A setup run passes when the latch ends holding the new value and D to Q and D to Q_N are each
+at most 10 % longer than with CLK held open, so the setup is a point at which the Liberty's D to
+Q arc still holds. Each delay runs from D's 50 % point to the last crossing of the Liberty's
+output threshold, 54 % of the output's transparent levels. The runs with CLK held open are made
+once a corner for each D edge and D slew, one copy a deck as the D arcs are, because copies that
+switch together on one fixture slow each other. A held output may move by 40 % of its swing in
+the hold test.
+
+The spec row `dlat_setup_pushout` checks the setup on a bench of its own
+(`ensteer/setup_pushout.py`). At every corner it runs D at the Liberty's setup for 30 ps slews
+and 1 fF, and D 0.8 ns ahead of the closing edge, and holds D to Q and D to Q_N of the first
+over the second at most 1.10 for both D edges. `tests/test_setup_pushout.py` holds the bench's
+delays with D well ahead to the Liberty's D arcs at the same point within 5 %.
 
 ## 4. The divide-by-two bench
 
@@ -85,19 +104,22 @@ from the latch's Liberty and 1 / (tcq + tsu) from the kit's for `sg13g2_dfrbp_1`
 runs from that rate / 1.45 to x 1.10, since the Liberty's rate leaves out the levels that each
 half period must reach, and 5 halvings follow its two ends, 7 runs in all. An end on the wrong
 side moves the bracket by its width, one run more, and the run's JSON counts the moves. The last
-bracket is 1.5 % wide. The table below gives its run in the clean-clone CI run of 2026-12-20
-named in the README's CI table (`make divider`) beside
+bracket is 1.5 % wide. The table below gives its run in the clean-clone CI run named in the
+README's CI table (`make divider`) beside
 `sg13g2_dfrbp_1` (Q_N to D) on the same bench.
 
 | corner | two `mcml_dlat_1` (GHz) | `sg13g2_dfrbp_1` (GHz) |
 |---|---|---|
-| typ_1p20V_25C | 1.561 | 2.782 |
-| slow_1p08V_125C | 1.323 | 1.688 |
-| slow_rbcs_1p08V_125C | 1.419 | 1.688 |
+| typ_1p20V_25C | 1.563 | 2.782 |
+| slow_1p08V_125C | 1.310 | 1.688 |
+| slow_rbcs_1p08V_125C | 1.418 | 1.688 |
 
-The latch's own Liberty gives 1 / (2 (tcq + tsu)) = 1.618 GHz at typ_1p20V_25C, 3.7 % above the
-bench (latch datasheet of the same run). The MCML divider stops where its output's 0 stays above
-the weakest 0.
+The latch's own Liberty gives 1 / (2 (tcq + tsu)) = 1 / (2 (247.5 + 171.8 ps)) = 1.192 GHz at
+typ_1p20V_25C (latch datasheet of the same run). The bench lies 31 % above it, past the 30 % of
+the datasheet's cross-check, which stands on the pending list as `plan:check:divider_hand`. The
+Liberty's setup is where D to Q is 10 % longer than with CLK held open, 171.8 ps at the slews in
+the divider, while the bench passes wherever the levels are reached in each half period. The
+MCML divider stops where its output's 0 stays above the weakest 0.
 
 ## 5. The converters
 

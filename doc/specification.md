@@ -89,6 +89,17 @@ below gives each row's worst value in the `signoff run` of 2026-12-20 on the lat
 | dlat_tail_current (90 to 110 uA) | 98.6 uA | 96.3 uA | 96.3 uA |
 | dlat_tail_match (0.95 to 1.05) | 0.987 | 0.965 | 0.965 |
 
+The latch has one more row, `dlat_setup_pushout` (at most 1.10), from its own command bench
+`ensteer/setup_pushout.py`. With D at the Liberty's setup for 30 ps slews and 1 fF on each
+output, D to Q and D to Q_N must be at most 1.10 times the same with D 0.8 ns ahead of CLK's
+closing edge, for D rise and D fall, so that the Liberty's D to Q arc holds at its setup. The
+table below gives its greatest value in the `signoff run` of the clean-clone CI run named in the
+README's CI table.
+
+| row | typ_1p20V_25C | slow_1p08V_125C | slow_rbcs_1p08V_125C |
+|---|---|---|---|
+| dlat_setup_pushout (at most 1.10) | 1.0995 | 1.0906 | 1.0975 |
+
 The converters carry rows of their own, binding at every corner. The CMOS-to-MCML converter's
 MCML side keeps the buffer's rows under `c2m_*`, with A at each rail. The MCML-to-CMOS
 converter's CMOS output must come within 10 % of each rail with its input at the weakest levels

@@ -25,13 +25,13 @@ each output. Input capacitance comes from each cell's Liberty.
 | mcml_c2m_1, delay, output rise (ps) | 111.5 | 115.7 | 119.7 | delay bench |
 | mcml_c2m_1, delay, output fall (ps) | 91.1 | 120.0 | 118.3 | delay bench |
 | mcml_c2m_1, energy per bit at 2 Gb/s (fJ) | 65.0 | 58.9 | 58.9 | energy bench |
-| mcml_c2m_1, highest toggle rate (GHz) | 3.53 | 3.10 | 3.26 | rate bench |
+| mcml_c2m_1, highest toggle rate (GHz) | 3.20 | 2.51 | 2.55 | rate bench |
 | mcml_c2m_1, input capacitance of A (fF) | 17.82 | 17.64 | 17.63 | Liberty |
 | mcml_c2m_1, static supply current, input at 0 / 1 (nA) | 9.901e+04 / 9.901e+04 | 1.018e+05 / 1.018e+05 | 1.018e+05 / 1.018e+05 | characterisation |
 | sg13g2_buf_1, delay, output rise (ps) | 72.0 | 108.6 | 108.6 | delay bench |
 | sg13g2_buf_1, delay, output fall (ps) | 72.9 | 110.2 | 110.2 | delay bench |
 | sg13g2_buf_1, energy per bit at 2 Gb/s (fJ) | 6.0 | 4.9 | 4.9 | energy bench |
-| sg13g2_buf_1, highest toggle rate (GHz) | 7.10 | 4.43 | 4.43 | rate bench |
+| sg13g2_buf_1, highest toggle rate (GHz) | 6.65 | 4.15 | 4.15 | rate bench |
 | sg13g2_buf_1, input capacitance of A (fF) | 2.26 | 2.12 | 2.12 | Liberty |
 | sg13g2_buf_1, static supply current, input at 0 / 1 (nA) | 0.08738 / 0.06704 | 0.5214 / 0.4496 | 0.5214 / 0.4496 | static bench |
 | sg13g2_dlhq_1, delay, output rise (ps) | 203.3 | 318.0 | 318.0 | delay bench |
@@ -73,10 +73,10 @@ section 7).
 | sg13g2_dlhq_1 delay, output rise | 203.3 ps | sg13g2_stdcell_typ_1p20V_25C.lib: 202.3 ps | 15 % | yes |
 | sg13g2_dlhq_1 delay, output fall | 177.0 ps | sg13g2_stdcell_typ_1p20V_25C.lib: 178.8 ps | 15 % | yes |
 | energy per bit | 65.0 fJ | VDD x mean static current / bit rate = 1.20 V x 99.0 uA / 2 Gb/s = 59.4 fJ | 15 % | yes |
-| highest rate, this rate bench on mcml_buf_1 | 2.55 GHz | the buffer's datasheet toggle bench: 2.35 GHz | 15 % | yes |
+| highest rate, this rate bench on mcml_buf_1 | 2.13 GHz | the buffer's datasheet toggle bench: 2.35 GHz | 15 % | yes |
 
 The gates' sheets also hold their toggle rate to one pole, 1 / (4 tau atanh 0.9) with tau the
-mean Liberty slew over ln 4. Here that gives 2.29 GHz (tau 74.0 ps) against the bench's 3.53
+mean Liberty slew over ln 4. Here that gives 2.29 GHz (tau 74.0 ps) against the bench's 3.20
 GHz at typ_1p20V_25C. It is shown, not held: the converter's output edge comes in two steps,
 half as A moves and the rest as the inverter's a_n follows, so its Liberty slew overstates the
 pole.
@@ -111,8 +111,9 @@ The rate bench bisects the frequency of a square wave on the input on a log scal
 and 16 GHz, to the grid of 8 halvings of that range. It starts from the eighth of the range
 which holds the one-pole rate of the cell's Liberty slew, 1 / (4 tau atanh 0.9) with tau the
 slew over ln 4, runs the eighth's two ends, moves it by one eighth until the lower end passes
-and the upper fails, and halves it 5 times. A rate passes when the output keeps 90 % of its
-full swing over the last two periods and shows each half period's level at its end.
+and the upper fails, and halves it 5 times. The input toggles until half a period before the
+run ends. A rate passes when the output keeps 90 % of its full swing over the last two periods,
+in which the input moves three times, and shows each half period's level at its end.
 
 The static bench holds the kit cell's input at each level and reads the supply current from the
 operating point. The converter's own static current is its characterisation's static supply

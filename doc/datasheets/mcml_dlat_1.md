@@ -52,8 +52,8 @@ those of two mcml_dlat_1 against the kit's flip-flop `sg13g2_dfrbp_1`.
 | mcml_dlat_1, delay D to Q, Q fall (ps) | 132.0 | 140.0 | 126.3 | delay bench |
 | mcml_dlat_1, delay CLK to Q, Q rise (ps) | 186.5 | 184.0 | 195.8 | delay bench |
 | mcml_dlat_1, delay CLK to Q, Q fall (ps) | 239.6 | 249.9 | 233.9 | delay bench |
-| mcml_dlat_1, setup, D rise (ps) | 60.0 | 57.5 | 57.5 | constraint bench |
-| mcml_dlat_1, setup, D fall (ps) | 60.0 | 57.5 | 57.5 | constraint bench |
+| mcml_dlat_1, setup, D rise (ps) | 97.5 | 87.5 | 102.5 | constraint bench |
+| mcml_dlat_1, setup, D fall (ps) | 97.5 | 87.5 | 100.0 | constraint bench |
 | mcml_dlat_1, hold, D rise (ps) | -2.5 | -5.0 | -7.5 | constraint bench |
 | mcml_dlat_1, hold, D fall (ps) | -5.0 | -5.0 | -7.5 | constraint bench |
 | mcml_dlat_1, energy per bit (fJ) | 118.7 | 105.2 | 105.1 | energy bench |
@@ -62,19 +62,19 @@ those of two mcml_dlat_1 against the kit's flip-flop `sg13g2_dfrbp_1`.
 | sg13g2_dlhq_1, delay D to Q, Q fall (ps) | 177.0 | 279.1 | 279.1 | delay bench |
 | sg13g2_dlhq_1, delay GATE to Q, Q rise (ps) | 187.1 | 293.9 | 293.9 | delay bench |
 | sg13g2_dlhq_1, delay GATE to Q, Q fall (ps) | 197.2 | 312.9 | 312.9 | delay bench |
-| sg13g2_dlhq_1, setup, D rise (ps) | 95.0 | 150.0 | 150.0 | constraint bench |
-| sg13g2_dlhq_1, setup, D fall (ps) | 35.0 | 50.0 | 50.0 | constraint bench |
+| sg13g2_dlhq_1, setup, D rise (ps) | 100.0 | 160.0 | 160.0 | constraint bench |
+| sg13g2_dlhq_1, setup, D fall (ps) | 40.0 | 65.0 | 65.0 | constraint bench |
 | sg13g2_dlhq_1, hold, D rise (ps) | -90.0 | -145.0 | -145.0 | constraint bench |
 | sg13g2_dlhq_1, hold, D fall (ps) | -30.0 | -45.0 | -45.0 | constraint bench |
 | sg13g2_dlhq_1, energy per bit (fJ) | 31.4 | 25.5 | 25.5 | energy bench |
 | sg13g2_dlhq_1, supply current, mean (uA) | 26.2 | 23.6 | 23.6 | energy bench |
-| divide-by-two of two mcml_dlat_1, highest clock (GHz) | 1.561 | 1.323 | 1.419 | divider bench |
+| divide-by-two of two mcml_dlat_1, highest clock (GHz) | 1.563 | 1.310 | 1.418 | divider bench |
 | divide-by-two of `sg13g2_dfrbp_1`, highest clock (GHz) | 2.782 | 1.688 | 1.688 | divider bench |
 | area of mcml_dlat_1 (um2) | 154.22 | 154.22 | 154.22 | LEF |
 | area of sg13g2_dlhq_1 (um2) | 30.84 | 30.84 | 30.84 | kit LEF |
 | area of sg13g2_dfrbp_1 (um2) | 52.62 | 52.62 | 52.62 | kit LEF |
 
-The divider rates come from the divider bench's run of 2026-12-21T01:23:15+00:00 (make divider,
+The divider rates come from the divider bench's run of 2026-12-21T10:44:46+00:00 (make divider,
 build/divider/CORNER.json). The latch takes 5.0 times the kit latch's area, and two of them 5.9
 times the kit flip-flop's.
 
@@ -93,8 +93,8 @@ signoff run simulated these tables again.
 | delay D to Q, Q fall (ps) | 131.3 | 139.6 | 125.9 | Liberty |
 | delay CLK to Q, Q rise (ps) | 189.0 | 185.5 | 197.3 | Liberty |
 | delay CLK to Q, Q fall (ps) | 249.2 | 254.8 | 239.1 | Liberty |
-| setup, D rise (ps) | 60.0 | 57.5 | 57.5 | Liberty |
-| setup, D fall (ps) | 60.0 | 57.5 | 57.5 | Liberty |
+| setup, D rise (ps) | 100.0 | 95.0 | 102.5 | Liberty |
+| setup, D fall (ps) | 97.5 | 92.5 | 102.5 | Liberty |
 | hold, D rise (ps) | -2.5 | -5.0 | -7.5 | Liberty |
 | hold, D fall (ps) | -5.0 | -5.0 | -7.5 | Liberty |
 
@@ -127,6 +127,7 @@ several values at a corner, the least and greatest are shown.
 | `dlat_vbp` | 0.6224 | 0.4484 | 0.5317 | at least 0.15, at most 0.85 | pass |
 | `dlat_tail_current` | 98.59 .. 99.11 | 96.27 .. 97.95 | 96.25 .. 97.92 | at least 90, at most 110 | pass |
 | `dlat_tail_match` | 0.9871 .. 0.9923 | 0.9653 .. 0.9821 | 0.9651 .. 0.9818 | at least 0.95, at most 1.05 | pass |
+| `dlat_setup_pushout` | 1.032 .. 1.099 | 1.031 .. 1.091 | 1.021 .. 1.097 | at most 1.1 | pass |
 
 ## 6. Cross-checks
 
@@ -141,21 +142,24 @@ own Liberty.
 | delay CLK to Q, Q fall | 239.6 ps | the Liberty at 30 ps, 8 fF: 249.2 ps | 10 % | yes |
 | delay D to Q, Q fall | 132.0 ps | the Liberty at 30 ps, 8 fF: 131.3 ps | 10 % | yes |
 | delay D to Q, Q rise | 150.2 ps | the Liberty at 30 ps, 8 fF: 150.2 ps | 10 % | yes |
-| setup, D rise | 60.0 ps | the Liberty at 30 ps, 30 ps: 60.0 ps | 5 ps | yes |
-| setup, D fall | 60.0 ps | the Liberty at 30 ps, 30 ps: 60.0 ps | 5 ps | yes |
+| setup, D rise | 97.5 ps | the Liberty at 30 ps, 30 ps: 100.0 ps | 5 ps | yes |
+| setup, D fall | 97.5 ps | the Liberty at 30 ps, 30 ps: 97.5 ps | 5 ps | yes |
 | hold, D rise | -2.5 ps | the Liberty at 30 ps, 30 ps: -2.5 ps | 5 ps | yes |
 | hold, D fall | -5.0 ps | the Liberty at 30 ps, 30 ps: -5.0 ps | 5 ps | yes |
 | energy per bit | 118.7 fJ | VDD x tail current / clock rate = 1.20 V x 98.9 uA / 1 GHz = 118.6 fJ | 5 % | yes |
-| divider rate | 1.561 GHz | 1 / (2 (tcq + tsu)) = 1 / (2 (247.5 + 61.6 ps)) = 1.618 GHz | 30 % | yes |
+| divider rate | 1.563 GHz | 1 / (2 (tcq + tsu)) = 1 / (2 (247.5 + 171.8 ps)) = 1.192 GHz | 30 % | NO |
 | kit delay GATE to Q, Q rise | 187.1 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 176.3 ps | 15 % | yes |
 | kit delay GATE to Q, Q fall | 197.2 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 183.3 ps | 15 % | yes |
 | kit delay D to Q, Q fall | 177.0 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 178.8 ps | 15 % | yes |
 | kit delay D to Q, Q rise | 201.0 ps | sg13g2_stdcell_typ_1p20V_25C.lib at 30 ps, 8 fF: 202.3 ps | 15 % | yes |
 
+The divider rate check misses its tolerance. It stays in as it is and stands on signoff/pending
+as `plan:check:divider_hand`, which gives its reason.
+
 In the divider each half period holds one latch's clock-to-Q delay and the other's setup. The
 clock buffer drives 26.3 fF, one CLK and one CLK_N, and its Liberty slew there is 227.8 ps. The
-master drives 14.9 fF, with tcq 234.4 ps and its partner's setup 61.6 ps (the slew held at the
-grid's edge), and the slave drives 22.9 fF, with tcq 260.6 ps and its partner's setup 61.6 ps
+master drives 14.9 fF, with tcq 234.4 ps and its partner's setup 171.8 ps (the slew held at the
+grid's edge), and the slave drives 22.9 fF, with tcq 260.6 ps and its partner's setup 171.8 ps
 (the slew held at the grid's edge). The formula takes the mean of the two stages. A setup entry
 beyond the grid's slowest slew is read at that slew, as a flat edge.
 
@@ -175,11 +179,13 @@ kit_delay/).
 
 The constraint bench moves D before the closing edge of CLK (setup) or after it (hold). On the
 kit latch it bisects the offset in 6 steps after two bracket runs, by the rule of the latch's
-characteriser, to 5 ps, its bracket being twice as wide. On the MCML latch it runs the two ends
-of the 2.5 ps interval of that bisection's grid whose upper end is the characterisation's
-figure (build/char/CORNER/mcml_dlat_1.json), and moves the interval by 2.5 ps until its lower
-end fails and its upper end passes. Setup passes when the latch ends holding the new value, and
-hold when it ends holding the old value and no output moved by 40 % of the swing after the edge
+characteriser, to 5 ps, its brackets being twice as wide. On the MCML latch it runs the two
+ends of the 2.5 ps interval of the characteriser's grid whose upper end is the
+characterisation's figure (build/char/CORNER/mcml_dlat_1.json), and moves the interval by 2.5
+ps until its lower end fails and its upper end passes. Setup passes when the latch ends holding
+the new value and D to Q, to the last crossing of each output's threshold, is at most 10 %
+longer than in one run with CLK held open. Hold passes when the latch ends holding the old
+value and no output moved by 40 % of the swing after the edge
 (build/datasheet_runs/mcml_dlat_1/CORNER/constraints/ and kit_constraints/).
 
 The energy bench clocks the latch at 1 GHz, open in the first half of each period, with D a 2^7

@@ -27,13 +27,13 @@ each output. Input capacitance comes from each cell's Liberty.
 | mcml_m2c_1, delay, output rise (ps) | 120.4 | 147.1 | 147.1 | delay bench |
 | mcml_m2c_1, delay, output fall (ps) | 102.8 | 154.5 | 154.5 | delay bench |
 | mcml_m2c_1, energy per bit at 2 Gb/s (fJ) | 51.9 | 33.1 | 33.1 | energy bench |
-| mcml_m2c_1, highest toggle rate (GHz) | 4.09 | 2.68 | 2.68 | rate bench |
+| mcml_m2c_1, highest toggle rate (GHz) | 3.59 | 2.59 | 2.59 | rate bench |
 | mcml_m2c_1, input capacitance of A (fF) | 7.15 | 6.61 | 6.61 | Liberty |
 | mcml_m2c_1, static supply current, input at 0 / 1 (nA) | 8.779e+04 / 7.058e+04 | 6.589e+04 / 4.161e+04 | 6.589e+04 / 4.161e+04 | characterisation |
 | sg13g2_buf_1, delay, output rise (ps) | 72.0 | 108.6 | 108.6 | delay bench |
 | sg13g2_buf_1, delay, output fall (ps) | 72.9 | 110.2 | 110.2 | delay bench |
 | sg13g2_buf_1, energy per bit at 2 Gb/s (fJ) | 6.0 | 4.9 | 4.9 | energy bench |
-| sg13g2_buf_1, highest toggle rate (GHz) | 7.10 | 4.43 | 4.43 | rate bench |
+| sg13g2_buf_1, highest toggle rate (GHz) | 6.65 | 4.15 | 4.15 | rate bench |
 | sg13g2_buf_1, input capacitance of A (fF) | 2.26 | 2.12 | 2.12 | Liberty |
 | sg13g2_buf_1, static supply current, input at 0 / 1 (nA) | 0.08738 / 0.06704 | 0.5214 / 0.4496 | 0.5214 / 0.4496 | static bench |
 | sg13g2_dlhq_1, delay, output rise (ps) | 203.3 | 318.0 | 318.0 | delay bench |
@@ -75,7 +75,7 @@ section 7).
 | energy per bit | 51.9 fJ | VDD x mean static current / bit rate = 1.20 V x 79.2 uA / 2 Gb/s = 47.5 fJ | 15 % | yes |
 
 The gates' sheets also hold their toggle rate to one pole, 1 / (4 tau atanh 0.9) with tau the
-mean Liberty slew over ln 4. Here that gives 4.17 GHz (tau 40.7 ps) against the bench's 4.09
+mean Liberty slew over ln 4. Here that gives 4.17 GHz (tau 40.7 ps) against the bench's 3.59
 GHz at typ_1p20V_25C. It is shown, not held: the converter's CMOS output is no single pole.
 
 ## 5. The Liberty's delays
@@ -108,8 +108,9 @@ The rate bench bisects the frequency of a square wave on the input on a log scal
 and 16 GHz, to the grid of 8 halvings of that range. It starts from the eighth of the range
 which holds the one-pole rate of the cell's Liberty slew, 1 / (4 tau atanh 0.9) with tau the
 slew over ln 4, runs the eighth's two ends, moves it by one eighth until the lower end passes
-and the upper fails, and halves it 5 times. A rate passes when the output keeps 90 % of its
-full swing over the last two periods and shows each half period's level at its end.
+and the upper fails, and halves it 5 times. The input toggles until half a period before the
+run ends. A rate passes when the output keeps 90 % of its full swing over the last two periods,
+in which the input moves three times, and shows each half period's level at its end.
 
 The static bench holds the kit cell's input at each level and reads the supply current from the
 operating point. The converter's own static current is its characterisation's static supply
