@@ -184,30 +184,29 @@ of the runs of 2026-12-19 and earlier on 2026-12-20 to the digits shown.
 
 ## CI time
 
-The table below gives the minutes of each step of `.ci/run` on a clean clone of commit 4564e18
-("Converter rate bench: ..."), with the shared folder beside it and an empty HOME, under
-`taskset -c 0,1` with no other job on those two cores, on 2026-12-21. Each figure is read off the
-timed line that each step of the Makefile prints, and the datasheets' off the last sheet's file
-time. The plan's targets for this release are at most 8 min for characterisation, 3 min for the
-divider bench, 4 min for the datasheets and 30 min for the whole run. The first two are met, and
-the other two stand on the pending list with their figures and reason.
+The table below gives the minutes of each step of `.ci/run` on a clean clone of commit 57639cd
+("Documents: the latch's setup rule ..."), with the shared folder beside it and an empty HOME,
+under `taskset -c 0,1` with no other job on the machine, on 2026-12-21. Each figure is read off
+the timed line that each step of the Makefile prints, and the datasheets' off the last sheet's
+file time. The plan's targets for this release are at most 8 min for characterisation, 3 min for
+the divider bench, 4 min for the datasheets and 30 min for the whole run, and all four are met.
 
 | step | minutes |
 |---|---|
 | install (`pip install -r requirements.txt`, Debian `make` already present) | 0.03 |
-| layouts (`make gds`, five cells) | 0.32 |
-| LEF | 0.03 |
+| layouts (`make gds`, five cells) | 0.25 |
+| LEF | 0.02 |
 | extraction (`signoff extract`, the library's cells and the four kit cells) | 0.07 |
-| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 51 constraint steps of 6 runs) | 5.92 |
+| characterisation (five cells at three corners over one pool of 2 workers, 15 static runs, 39 timing runs and the latch's 51 constraint steps of 6 runs) | 5.70 |
 | Liberty, Verilog and CDL | 0.03 |
-| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 1.67 |
-| divider bench (`make divider`, 6 searches of 7 runs and one move in each MCML search, over one pool of 2 workers) | 2.72 |
+| path bench (`make paths`, 3 corners, one ngspice run of 24 paths a corner) | 1.47 |
+| divider bench (`make divider`, 6 searches of 7 runs and one move in each MCML search, over one pool of 2 workers) | 2.45 |
 | routed block (ORFS on 2 cores, 7 MCML and 7 kit cells) | 1.25 |
-| unit tests (`pytest`, 618 tests, with the kit's LVS on three cells and the energy decks) | 5.63 |
-| own net check on the linked and the routed block | 0.03 |
-| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 9.87 |
-| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 4.01 |
-| whole `.ci/run` (`make test` 31.53 of it) | 31.56 |
+| unit tests (`pytest`, 618 tests, with the kit's LVS on three cells and the energy decks) | 4.82 |
+| own net check on the linked and the routed block | 0.02 |
+| `signoff run`, with the spec benches at three corners, the routed block's DRC and LVS, and 6 planted faults | 7.25 |
+| datasheets (`python3 -m ensteer.sheets`, five cells and their kit cells at three corners over one pool of 2 workers) | 2.86 |
+| whole `.ci/run` (`make test` 26.17 of it) | 26.20 |
 
 The own DRC decks are not built yet, and the studies run outside CI.
 

@@ -74,7 +74,7 @@ those of two mcml_dlat_1 against the kit's flip-flop `sg13g2_dfrbp_1`.
 | area of sg13g2_dlhq_1 (um2) | 30.84 | 30.84 | 30.84 | kit LEF |
 | area of sg13g2_dfrbp_1 (um2) | 52.62 | 52.62 | 52.62 | kit LEF |
 
-The divider rates come from the divider bench's run of 2026-12-21T10:44:46+00:00 (make divider,
+The divider rates come from the divider bench's run of 2026-12-21T11:22:01+00:00 (make divider,
 build/divider/CORNER.json). The latch takes 5.0 times the kit latch's area, and two of them 5.9
 times the kit flip-flop's.
 
