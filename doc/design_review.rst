@@ -361,13 +361,15 @@ The table below gives each finding with its failing case, severity, fix, cover a
      - Step 11, ``mcml_bias`` and its datasheet, not built yet.
      - Open under ``plan:cell:mcml_bias``.
    * - F-1
-     - The latch's setup was where it only just captured, so D to Q came up to four times its arc.
+     - The setup sat where the latch only just captured, and D to Q reached 4.2 times its arc
+       (``signoff sim``, 2026-12-21).
      - high
      - A setup passes only when D to Q is at most 10 % over the held-open run.
      - ``dlat_setup_pushout``
      - Met.
    * - F-2
-     - The converters' rate bench judged a settled last period, overstating rates by up to 27 %.
+     - The converters' rate bench judged a settled last period, so rates stood up to 28 % high
+       (datasheets of the CI runs of f260e1e and 57639cd).
      - medium
      - The input toggles until half a period before the run ends.
      - ``tests/test_converter_bench.py``

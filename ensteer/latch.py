@@ -311,7 +311,8 @@ def walk(run, start, step, limits):
 def setup_top(held, clock_slew_ns):
     """The top of a setup search's bracket in ps, on the STEP_PS grid: the later output's D to
     Q with CLK held open, plus 0.6 of the closing ramp's first half, plus 20 ps. This held
-    every search's boundary at the three corners in its first run; one that misses moves."""
+    every search's boundary at the three corners in the characterisation runs of 2026-12-21,
+    and one that misses moves."""
     half_ramp_ps = clock_slew_ns * 1e3 / ch.RAMP_SHARE / 2
     top = max(held.values()) * 1e12 + 0.6 * half_ramp_ps + 20.0
     return math.ceil(top / STEP_PS) * STEP_PS
@@ -321,7 +322,7 @@ def held_delays(ports, corner, netlist, work, nodes, thresholds, ex):
     """{(D edge, D slew): {output: D to Q in s}} with CLK held open, D moving at EDGE_S, each
     output timed to its last crossing of thresholds[(D edge, output)]. Each copy runs in a
     deck of its own, as the D arcs do, since copies that switch together on one fixture slow
-    each other by a few tenths of a picosecond."""
+    each other (by 0.37 ps at slow_rbcs_1p08V_125C in a probe of 2026-12-21)."""
     kinds = searches("setup")
     picked = [k for k, (_, _, sc) in enumerate(kinds) if sc == CONSTRAINT_SLEWS_NS[0]]
 

@@ -44,8 +44,8 @@ def read_wrdata(path, names):
     return cols
 
 
-def crossing(t, v, level, rising, after=0.0):
-    """First time after `after` at which v crosses `level` going up (rising) or down."""
+def crossings(t, v, level, rising, after=0.0):
+    """Every time after `after` at which v crosses `level` going up (rising) or down."""
     for k in range(1, len(t)):
         if t[k] < after:
             continue
@@ -54,24 +54,24 @@ def crossing(t, v, level, rising, after=0.0):
             tc = t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a)
             # `after` may fall inside this segment, past a crossing that it is meant to skip.
             if tc >= after:
-                return tc
+                yield tc
+
+
+def crossing(t, v, level, rising, after=0.0):
+    """First time after `after` at which v crosses `level` going up (rising) or down."""
+    for tc in crossings(t, v, level, rising, after):
+        return tc
     edge = "rising" if rising else "falling"
     raise MeasureError(f"no {edge} crossing of {level:.6g} V after {after:.6g} s")
 
 
 def last_crossing(t, v, level, rising, after=0.0):
     """Last time after `after` at which v crosses `level` going up (rising) or down."""
-    found = None
-    for k in range(1, len(t)):
-        a, b = v[k - 1], v[k]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            tc = t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a)
-            if tc >= after:
-                found = tc
-    if found is None:
+    found = list(crossings(t, v, level, rising, after))
+    if not found:
         edge = "rising" if rising else "falling"
         raise MeasureError(f"no {edge} crossing of {level:.6g} V after {after:.6g} s")
-    return found
+    return found[-1]
 
 
 def share(lo, hi, pct):
